@@ -1,0 +1,1 @@
+"""Ilocap capacitance-to-digital converter: decimator and behavioural loop."""

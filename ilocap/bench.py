@@ -1,0 +1,151 @@
+"""Decks and ngspice runs shared by Ilocap's command benches."""
+
+from __future__ import annotations
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from ilocap.measure import MeasureError, capdac_capacitance, parse_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "ilocap.spice"
+CODE_BITS = 8
+AC_FREQUENCY = 100e3
+
+
+@dataclass
+class Setup:
+    """One corner's run, as signoff hands it to a command bench."""
+
+    corner: str
+    header: Path
+    netlist: Path
+    workdir: Path
+    vdd: float
+    fclk: float
+
+    @classmethod
+    def from_environment(cls) -> "Setup":
+        try:
+            corner = os.environ["SIGNOFF_CORNER"]
+            header = Path(os.environ["SIGNOFF_HEADER"])
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            workdir = Path(os.environ["SIGNOFF_DIR"])
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as error:
+            raise SystemExit(f"{error.args[0]} is not set; run this bench through signoff")
+        fclk = float(os.environ.get("SIGNOFF_FCLK") or 1e6)
+        for path in (header, netlist):
+            if not path.is_file():
+                raise SystemExit(f"missing {path}")
+        return cls(corner, header, netlist, workdir, vdd, fclk)
+
+    def preamble(self, title: str) -> str:
+        return (f"* {title}\n.include {self.header}\n.include {self.netlist}\n"
+                f".include {TOP}\n")
+
+
+def run_ngspice(setup: Setup, name: str, deck: str) -> str:
+    """Run one deck in the bench's folder and return its log; any error fails."""
+    path = setup.workdir / f"{name}.sp"
+    log = setup.workdir / f"{name}.log"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.workdir,
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SystemExit(f"ngspice failed on {path} (exit {result.returncode}); see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "simulation(s) aborted" in lowered:
+            raise SystemExit(f"ngspice reported '{line.strip()}' on {path}")
+    return text
+
+
+def bias_lines() -> str:
+    """Supply, VCM through 10 kohm and the bias current sink of the bench."""
+    return ("vdd vdd 0 {vdd}\n"
+            "vvcm vcm_source 0 {vdd/2}\n"
+            "rvcm vcm_source vcm 10k\n"
+            "* IBIAS sink with a finite output resistance\n"
+            "iibias ibias 0 {ibias}\n"
+            "ribias ibias 0 10meg\n")
+
+
+def cref(setup: Setup) -> float:
+    """Capacitance from int1's REF port to SNS, with OTA1 biased in phase 1."""
+    deck = setup.preamble("Cref of int1, AC") + bias_lines() + f"""
+xbias vdd 0 ibias vbp vbpc vbn vbnc bias
+xint1 vdd 0 vcm sns ref y1 p1 p1b p2 p2b rsti rstib vbp vbpc vbn vbnc int1
+vsns sns 0 dc {{vdd/2}} ac 0
+vref ref 0 dc 0 ac 1
+vp1 p1 0 {{vdd}}
+vp1b p1b 0 0
+vp2 p2 0 0
+vp2b p2b 0 {{vdd}}
+vrsti rsti 0 0
+vrstib rstib 0 {{vdd}}
+.ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+.control
+set num_threads=1
+run
+let cref_f = imag(i(vsns)) / (2 * pi * {AC_FREQUENCY:g})
+print cref_f
+.endc
+.end
+"""
+    value = parse_figures(run_ngspice(setup, "cref", deck), ["cref_f"])["cref_f"]
+    if not 100e-15 < value < 250e-15:
+        raise MeasureError(f"Cref of {value:g} F is far from 160 fF")
+    return value
+
+
+def capdac_deck(setup: Setup, code: int) -> str:
+    """With ZD high a set bit's bottom plates sit on VDD through their drive gates, so the AC
+    current from SNS into the CapDAC's own supply is the switched capacitance."""
+    levels = "".join(f"vcode{bit} code{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}\n"
+                     for bit in range(CODE_BITS))
+    nodes = " ".join(f"code{bit}" for bit in range(CODE_BITS))
+    return setup.preamble(f"CapDAC at code {code}, AC") + f"""vcapdac vdd_capdac 0 {{vdd}}
+xcapdac vdd_capdac 0 sns zd {nodes} capdac
+vsns sns 0 dc {{vdd/2}} ac 1
+vzd zd 0 {{vdd}}
+{levels}.ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+.control
+set num_threads=1
+run
+let cz_f = imag(i(vcapdac)) / (2 * pi * {AC_FREQUENCY:g})
+print cz_f
+.endc
+.end
+"""
+
+
+def capdac_at(setup: Setup, code: int) -> float:
+    """CapDAC capacitance switched by ZD at one code, from an AC run."""
+    text = run_ngspice(setup, f"capdac_{code}", capdac_deck(setup, code))
+    value = parse_figures(text, ["cz_f"])["cz_f"]
+    if not 0.5e-12 < value < 15e-12:
+        raise MeasureError(f"CapDAC at code {code} reads {value:g} F")
+    return value
+
+
+def capdac_bits(setup: Setup) -> tuple[float, list[float]]:
+    """The fixed part and each bit's capacitance, from nine AC runs."""
+    fixed = capdac_at(setup, 0)
+    bits = [capdac_at(setup, 1 << bit) - fixed for bit in range(CODE_BITS)]
+    for bit, value in enumerate(bits):
+        if not 0.5 * (1 << bit) * 30e-15 < value < 1.5 * (1 << bit) * 45e-15:
+            raise MeasureError(f"bit {bit} reads {value:g} F")
+    return fixed, bits
+
+
+def check_full_scale(setup: Setup, fixed: float, bits: list[float]) -> None:
+    """The superposition of bits must match a run at full code."""
+    full = capdac_at(setup, 2 ** CODE_BITS - 1)
+    summed = capdac_capacitance(fixed, bits, 2 ** CODE_BITS - 1)
+    if abs(full - summed) > 1e-15:
+        raise MeasureError(f"code 255 reads {full:g} F, bits sum to {summed:g} F")

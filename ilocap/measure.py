@@ -1,0 +1,130 @@
+"""Measurements on ngspice results for Ilocap's benches."""
+
+from __future__ import annotations
+
+import math
+from collections.abc import Sequence
+
+
+class MeasureError(ValueError):
+    """A result that is missing, garbled or cannot give the figure asked for."""
+
+
+def read_wrdata(path: str, count: int) -> tuple[list[float], list[list[float]]]:
+    """Read ngspice wrdata output of `count` real vectors: x, y pairs on each row.
+
+    Returns the x values and one list per vector.
+    """
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError as error:
+        raise MeasureError(f"no data file {path}") from error
+    xs: list[float] = []
+    columns: list[list[float]] = [[] for _ in range(count)]
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * count:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * count}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a number") from error
+        if any(not math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite")
+        if xs and values[0] < xs[-1]:
+            raise MeasureError(f"{path}:{number}: time runs backwards")
+        xs.append(values[0])
+        for index in range(count):
+            columns[index].append(values[2 * index + 1])
+    if len(xs) < 2:
+        raise MeasureError(f"{path} holds fewer than two points")
+    return xs, columns
+
+
+def interpolate(xs: Sequence[float], ys: Sequence[float], at: float) -> float:
+    """Linear interpolation of ys at x = at, inside the data only."""
+    if not xs[0] <= at <= xs[-1]:
+        raise MeasureError(f"{at:g} lies outside the data, {xs[0]:g} to {xs[-1]:g}")
+    low, high = 0, len(xs) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if xs[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = xs[high] - xs[low]
+    if span <= 0:
+        return ys[high]
+    return ys[low] + (ys[high] - ys[low]) * (at - xs[low]) / span
+
+
+def sample_bits(xs: Sequence[float], volts: Sequence[float], times: Sequence[float],
+                vdd: float) -> list[int]:
+    """Logic levels at the given times; a level between 30% and 70% of vdd is an error."""
+    bits = []
+    for time in times:
+        level = interpolate(xs, volts, time) / vdd
+        if level < 0.3:
+            bits.append(0)
+        elif level > 0.7:
+            bits.append(1)
+        else:
+            raise MeasureError(f"{level * vdd:.3f} V at {time:g} s is no logic level")
+    return bits
+
+
+def mean(xs: Sequence[float], ys: Sequence[float], start: float, stop: float) -> float:
+    """Time average of a piecewise-linear waveform from start to stop."""
+    if not stop > start:
+        raise MeasureError("empty window")
+    if start < xs[0] or stop > xs[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the data")
+    points = [(start, interpolate(xs, ys, start))]
+    points += [(x, y) for x, y in zip(xs, ys) if start < x < stop]
+    points.append((stop, interpolate(xs, ys, stop)))
+    area = sum((x1 - x0) * (y0 + y1) / 2 for (x0, y0), (x1, y1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def capdac_capacitance(fixed: float, bits: Sequence[float], code: int) -> float:
+    """CapDAC capacitance at a code, from the fixed part and each bit's capacitance."""
+    if not 0 <= code < 2 ** len(bits):
+        raise MeasureError(f"code {code} outside 0 to {2 ** len(bits) - 1}")
+    return fixed + sum(value for index, value in enumerate(bits) if code >> index & 1)
+
+
+def nearest_code(fixed: float, bits: Sequence[float], target: float) -> int:
+    """The code whose CapDAC capacitance lies nearest the target (the lower on a tie)."""
+    if not bits:
+        raise MeasureError("no bit capacitances")
+    codes = range(2 ** len(bits))
+    return min(codes, key=lambda code: (abs(capdac_capacitance(fixed, bits, code) - target),
+                                        code))
+
+
+def parse_figures(text: str, names: Sequence[str]) -> dict[str, float]:
+    """Pick 'name = number' lines out of an ngspice log; every name must be there once."""
+    found: dict[str, float] = {}
+    for line in text.splitlines():
+        if "=" not in line:
+            continue
+        key, _, value = line.partition("=")
+        key = key.strip()
+        if key not in names:
+            continue
+        if key in found:
+            raise MeasureError(f"{key} printed twice")
+        try:
+            number = float(value.split()[0])
+        except (ValueError, IndexError) as error:
+            raise MeasureError(f"{key}: {value.strip()!r} is not a number") from error
+        if not math.isfinite(number):
+            raise MeasureError(f"{key} is not finite")
+        found[key] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError("missing " + ", ".join(missing))
+    return found

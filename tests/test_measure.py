@@ -1,0 +1,77 @@
+import pytest
+
+from ilocap.measure import (MeasureError, capdac_capacitance, interpolate, mean,
+                            nearest_code, parse_figures, read_wrdata, sample_bits)
+
+
+def test_interpolate_known():
+    assert interpolate([0, 1, 3], [0, 2, 6], 2.0) == pytest.approx(4.0)
+    with pytest.raises(MeasureError):
+        interpolate([0, 1], [0, 1], 1.5)
+
+
+def test_sample_bits_levels():
+    xs = [0, 1, 2, 3]
+    volts = [0.0, 1.8, 1.8, 0.1]
+    assert sample_bits(xs, volts, [0.1, 1.5, 2.95], 1.8) == [0, 1, 0]
+    with pytest.raises(MeasureError, match="no logic level"):
+        sample_bits(xs, volts, [0.5], 1.8)
+
+
+def test_mean_of_ramp_and_window():
+    xs = [0.0, 1.0, 2.0]
+    ys = [0.0, 2.0, 2.0]
+    assert mean(xs, ys, 0.0, 2.0) == pytest.approx(1.5)
+    assert mean(xs, ys, 0.5, 1.5) == pytest.approx(0.75 + 1.0)
+    assert mean(xs, [-y for y in ys], 0.0, 2.0) == pytest.approx(-1.5)
+    with pytest.raises(MeasureError):
+        mean(xs, ys, 1.0, 3.0)
+    with pytest.raises(MeasureError):
+        mean(xs, ys, 1.0, 1.0)
+
+
+def test_capdac_and_nearest_code_unequal_bits():
+    bits = [1.0, 2.1, 3.9, 8.0]
+    assert capdac_capacitance(10.0, bits, 0b0101) == pytest.approx(14.9)
+    assert nearest_code(10.0, bits, 14.8) == 0b0101
+    assert nearest_code(10.0, bits, 13.0) == 0b0011
+    assert nearest_code(10.0, list(reversed(bits)), 13.0) == 0b1100
+    assert nearest_code(10.0, bits, 0.0) == 0
+    assert nearest_code(10.0, bits, 100.0) == 15
+    with pytest.raises(MeasureError):
+        capdac_capacitance(10.0, bits, 16)
+    with pytest.raises(MeasureError):
+        nearest_code(10.0, [], 1.0)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" 0 1.0 0 -2.0\n 1e-9 1.5 1e-9 -2.5\n")
+    xs, (first, second) = read_wrdata(str(path), 2)
+    assert xs == [0, 1e-9]
+    assert first == [1.0, 1.5] and second == [-2.0, -2.5]
+
+
+@pytest.mark.parametrize("text", ["", "0 1\n", "0 1 0 2\n1 x 1 2\n", "1 1 1 1\n0 1 0 1\n",
+                                  "0 nan 0 1\n1 1 1 1\n"])
+def test_read_wrdata_garbled(tmp_path, text):
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_wrdata(str(path), 2)
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(MeasureError, match="no data file"):
+        read_wrdata(str(tmp_path / "none.txt"), 1)
+
+
+def test_parse_figures():
+    text = "noise\ncref = 1.6e-13\nother = 3\nc0 = 2e-12 at 1e5\n"
+    assert parse_figures(text, ["cref", "c0"]) == {"cref": 1.6e-13, "c0": 2e-12}
+    with pytest.raises(MeasureError, match="missing"):
+        parse_figures(text, ["cref", "c9"])
+    with pytest.raises(MeasureError, match="twice"):
+        parse_figures(text + "cref = 1\n", ["cref"])
+    with pytest.raises(MeasureError):
+        parse_figures("cref = abc\n", ["cref"])
