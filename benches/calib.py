@@ -50,7 +50,7 @@ set num_threads=1
 run
 {measures}meas tran done_level find v(done) at={stop - period / 4:.6e}
 meas tran range_level find v(range) at={stop - period / 4:.6e}
-rusage analysis
+rusage all
 .endc
 .end
 """

@@ -59,7 +59,7 @@ xdut {PINS} ilocap
 set num_threads=1
 run
 wrdata {name}.txt v(bs) vdd#branch
-rusage analysis
+rusage all
 .endc
 .end
 """
