@@ -33,7 +33,8 @@ xdut {PINS} ilocap
 * the search logic, RST_N released after one cycle and START after two
 vrstn rstn_source 0 pwl(0 0 {1.5 * period:.6e} 0 {1.5 * period + 2e-9:.6e} {{vdd}})
 vstart start_source 0 pwl(0 0 {start:.6e} 0 {start + 2e-9:.6e} {{vdd}})
-.model to_logic adc_bridge(in_low={{0.3*vdd}} in_high={{0.7*vdd}})
+* one threshold: an unknown band between two levels makes Verilog see two negedges per fall
+.model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}})
 .model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise=0.5n t_fall=0.5n)
 .model search d_cosim simulation="ivlng" sim_args=["cal.vvp"]
 ain [clk rstn_source start_source bs] [logic_clk logic_rstn logic_start logic_bs] to_logic
