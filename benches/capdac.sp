@@ -2,7 +2,7 @@ capdac bit capacitances and code steps
 * Every copy has its own VDD source. With ZD high a set bit's bottom plates sit on VDD through
 * the drive inverter, so the AC current into that source from SNS is cfix plus the set bits.
 
-vsns sns 0 dc {vdd/2} ac 1
+vsns sns 0 dc {vcm} ac 1
 vzd zd 0 {vdd}
 vhi hi 0 {vdd}
 

@@ -7,7 +7,7 @@ Ribias ib 0 10meg
 xbias vdd 0 ib vbp vbpc vbn vbnc bias
 
 * VCM from the bench carries the AC stimulus
-Vcm vcmsrc 0 dc {vdd/2} ac 1
+Vcm vcmsrc 0 dc {vcm} ac 1
 Rvcm vcmsrc vcm 10k
 
 * phase 2 closed, phase 1 and reset open

@@ -11,7 +11,7 @@ xbias vdd 0 ib vbp vbpc vbn vbnc bias
 Vinj vbpc vbpc2 dc 0 ac 0
 
 * VCM from the bench carries the first stimulus
-Vcm vcmsrc 0 dc {vdd/2} ac 1
+Vcm vcmsrc 0 dc {vcm} ac 1
 Rvcm vcmsrc vcm 10k
 
 * phase 1 closed, phase 2 and reset open
@@ -27,7 +27,7 @@ Vrst rsti 0 0
 Vrstb rstib 0 {vdd}
 
 * OTA1 holds Y1 at VCM in phase 1
-Vy1 y1s 0 {vdd/2}
+Vy1 y1s 0 {vcm}
 Ry1 y1s y1 1k
 
 * StrongARM gate and kickback path on SUM

@@ -37,7 +37,8 @@ def main() -> None:
     print(f"cref_ff = {cref_value * 1e15:.4f}")
     print(f"x_low = {decimate(first):.6f}")
     print(f"x_high = {decimate(second):.6f}")
-    print(f"cpu_s = {max(cpu_low, cpu_high):.1f}")
+    print(f"cpu_low_s = {cpu_low:.1f}")
+    print(f"cpu_high_s = {cpu_high:.1f}")
     print(f"err_pct = {step_error_pct(first, second, cref_value, STEP):.4f}")
     print(f"idd_ua = {(idd_low + idd_high) / 2 * 1e6:.2f}")
 

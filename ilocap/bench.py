@@ -68,11 +68,24 @@ def run_ngspice(setup: Setup, name: str, deck: str) -> str:
 def bias_lines() -> str:
     """Supply, VCM through 10 kohm and the bias current sink of the bench."""
     return ("vdd vdd 0 {vdd}\n"
-            "vvcm vcm_source 0 {vdd/2}\n"
+            "vvcm vcm_source 0 {vcm}\n"
             "rvcm vcm_source vcm 10k\n"
             "* IBIAS sink with a finite output resistance\n"
             "iibias ibias 0 {ibias}\n"
             "ribias ibias 0 10meg\n")
+
+
+def capacitance_run(name: str, source: str) -> str:
+    """One AC point; the capacitance is the imaginary current into a source over omega."""
+    return f""".ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+.control
+set num_threads=1
+run
+let {name} = imag(i({source})) / (2 * pi * {AC_FREQUENCY:g})
+print {name}
+.endc
+.end
+"""
 
 
 def cref(setup: Setup) -> float:
@@ -80,7 +93,7 @@ def cref(setup: Setup) -> float:
     deck = setup.preamble("Cref of int1, AC") + bias_lines() + f"""
 xbias vdd 0 ibias vbp vbpc vbn vbnc bias
 xint1 vdd 0 vcm sns ref y1 p1 p1b p2 p2b rsti rstib vbp vbpc vbn vbnc int1
-vsns sns 0 dc {{vdd/2}} ac 0
+vsns sns 0 dc {{vcm}} ac 0
 vref ref 0 dc 0 ac 1
 vp1 p1 0 {{vdd}}
 vp1b p1b 0 0
@@ -88,15 +101,7 @@ vp2 p2 0 0
 vp2b p2b 0 {{vdd}}
 vrsti rsti 0 0
 vrstib rstib 0 {{vdd}}
-.ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
-.control
-set num_threads=1
-run
-let cref_f = imag(i(vsns)) / (2 * pi * {AC_FREQUENCY:g})
-print cref_f
-.endc
-.end
-"""
+""" + capacitance_run("cref_f", "vsns")
     value = parse_figures(run_ngspice(setup, "cref", deck), ["cref_f"])["cref_f"]
     if not 100e-15 < value < 250e-15:
         raise MeasureError(f"Cref of {value:g} F is far from 160 fF")
@@ -111,17 +116,9 @@ def capdac_deck(setup: Setup, code: int) -> str:
     nodes = " ".join(f"code{bit}" for bit in range(CODE_BITS))
     return setup.preamble(f"CapDAC at code {code}, AC") + f"""vcapdac vdd_capdac 0 {{vdd}}
 xcapdac vdd_capdac 0 sns zd {nodes} capdac
-vsns sns 0 dc {{vdd/2}} ac 1
+vsns sns 0 dc {{vcm}} ac 1
 vzd zd 0 {{vdd}}
-{levels}.ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
-.control
-set num_threads=1
-run
-let cz_f = imag(i(vcapdac)) / (2 * pi * {AC_FREQUENCY:g})
-print cz_f
-.endc
-.end
-"""
+{levels}""" + capacitance_run("cz_f", "vcapdac")
 
 
 def capdac_at(setup: Setup, code: int) -> float:
