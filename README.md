@@ -22,21 +22,29 @@ cancels the baseline.
 
 ## Results
 
-Figures come from the runs named beside them. Everything below is the schematic with junction
-areas and estimated wire loads. No layout has been drawn yet.
+Every figure below is from the schematic, with junction areas and estimated wire loads, in a
+whole `signoff run signoff/ilocap.toml` on this machine. No layout has been drawn yet, so the rows
+that the specification holds on an extracted core are met on the schematic only.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| step_tt, 40 fF step at 9.00 pF | within 1% | +0.11% | signoff sim step, tt, schematic |
-| idd, supply current | at most 360 uA | 274.5 uA | signoff sim step, tt, schematic |
-| step_2mhz (stretch) | within 1% | -0.68% | signoff sim step, tt at 2 MHz, schematic |
-| ota1_gain | at least 70 dB | 76.3 dB | signoff sim loop1, tt, schematic |
-| ota1_pm | at least 55 deg | 91.1 deg | signoff sim loop1, tt, schematic |
-| ota2_pm | at least 55 deg | 88.7 deg | signoff sim loop2, tt, schematic |
-| capdac_steps | at most 1.1 | 1.00003 | signoff sim capdac, ss_cold, schematic |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| step, 40 fF step at 9.00 pF, untrimmed | within 1% | +0.11% | -0.06% | +0.05% |
+| step_2mhz (stretch) | within 1% | -0.68% | -0.42% | -0.50% |
+| residual at 2.0 pF | within 40 fF | +3.1 fF | +18.6 fF | -14.3 fF |
+| residual at 9.0 pF | within 40 fF | +13.9 fF | -2.6 fF | -1.6 fF |
+| residual_mismatch, 4 samples at 2.0 and 9.0 pF | within 40 fF | +2.7 to +15.0 fF | | |
+| idd, supply current | at most 360 uA | 274.5 uA | | |
+| ota1_gain, phase-2 loop | at least 70 dB | 76.3 dB | 74.6 dB | 77.1 dB |
+| ota1_pm, phase-2 loop | at least 55 deg | 91.1 deg | 83.9 deg | 90.2 deg |
+| ota2_pm | at least 55 deg | 88.7 deg | 80.4 deg | 77.5 deg |
+| capdac_steps, largest over smallest code step | at most 1.1 | 1.00001 | 1.00003 | 1.00000 |
 
-`signoff/pending` lists every row that is not met yet, with its measured figure and the reason,
-and every part of the specification that is not built yet.
+The phase-1 loop of OTA1 (the project's row ota1_pm_phase1) showed 86.4 deg at ss_cold in
+`signoff sim signoff/ilocap.toml loop1_phase1 --corner ss_cold`. The search ends at codes 14 and
+203 at tt, 6 and 169 at ss_cold, and 24 and 246 at ff_hot, each the code nearest the baseline.
+
+The noise, INL, model agreement, model residual, logic and flow rows are not built yet.
+`signoff/pending` lists them, with every other part of the specification still to come.
 
 ## Use
 
@@ -99,10 +107,15 @@ After 136 cycles it raises DONE, and RANGE when the code ends at 0 or 255.
 
 ## Simulation time
 
-The plan allows 2 minutes of one thread for a 100-cycle conversion and 4 minutes for the
-search. Measured from ngspice's own analysis time at tt, schematic:
+The plan allows one thread 2 minutes for a 100-cycle conversion and 4 minutes for the search.
+Both runs are over. The figures are ngspice's own analysis time at tt, from the logs of
+`signoff sim signoff/ilocap.toml step --corner tt` (four conversions side by side) and
+`signoff sim signoff/ilocap.toml calib --corner tt --samples 0` (two searches side by side):
 
 | Run | CPU seconds | Budget |
 |---|---|---|
-| step, one 100-cycle conversion | pending | 120 |
-| calib, one search | pending | 240 |
+| step, one 100-cycle conversion | 166 to 171 | 120 |
+| calib, one 136-cycle search | 441 to 454 | 240 |
+
+In a whole sign-off run, with every core busy, the same runs took 203 to 218 s and 633 to 776 s.
+The 304 transistors of the seven cells set the time per step, and clkgen holds 128 of them.
