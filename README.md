@@ -118,4 +118,4 @@ Both runs are over. The figures are ngspice's own analysis time at tt, from the 
 | calib, one 136-cycle search | 441 to 454 | 240 |
 
 In a whole sign-off run, with every core busy, the same runs took 203 to 218 s and 633 to 776 s.
-The 304 transistors of the seven cells set the time per step, and clkgen holds 128 of them.
+The seven cells hold 310 transistors, 136 of them in clkgen.
