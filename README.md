@@ -22,9 +22,9 @@ cancels the baseline.
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, in a
-whole `signoff run signoff/ilocap.toml` on this machine. No layout has been drawn yet, so the rows
-that the specification holds on an extracted core are met on the schematic only.
+Every figure below comes from CI's `signoff run signoff/ilocap.toml`, on the schematic with
+junction areas and estimated wire loads, at the corner of its column. No layout has been drawn
+yet, so the rows that the specification holds on an extracted core are met on the schematic only.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -37,11 +37,11 @@ that the specification holds on an extracted core are met on the schematic only.
 | ota1_gain, phase-2 loop | at least 70 dB | 76.3 dB | 74.6 dB | 77.1 dB |
 | ota1_pm, phase-2 loop | at least 55 deg | 91.1 deg | 83.9 deg | 90.2 deg |
 | ota2_pm | at least 55 deg | 88.7 deg | 80.4 deg | 77.5 deg |
+| ota1_pm_phase1, phase-1 unity-gain loop | at least 55 deg | 91.3 deg | 86.4 deg | 89.8 deg |
 | capdac_steps, largest over smallest code step | at most 1.1 | 1.00001 | 1.00003 | 1.00000 |
 
-The phase-1 loop of OTA1 (the project's row ota1_pm_phase1) showed 86.4 deg at ss_cold in
-`signoff sim signoff/ilocap.toml loop1_phase1 --corner ss_cold`. The search ends at codes 14 and
-203 at tt, 6 and 169 at ss_cold, and 24 and 246 at ff_hot, each the code nearest the baseline.
+The last two rows are the project's own. The search ends at codes 14 and 203 at tt, 6 and 169 at
+ss_cold, and 24 and 246 at ff_hot, each the code nearest the baseline.
 
 The noise, INL, model agreement, model residual, logic and flow rows are not built yet.
 `signoff/pending` lists them, with every other part of the specification still to come.
@@ -117,5 +117,6 @@ Both runs are over. The figures are ngspice's own analysis time at tt, from the 
 | step, one 100-cycle conversion | 166 to 171 | 120 |
 | calib, one 136-cycle search | 441 to 454 | 240 |
 
-In a whole sign-off run, with every core busy, the same runs took 203 to 218 s and 633 to 776 s.
+In CI's whole run on a clean clone, with the 14 searches and 12 conversions sharing 8 cores, the
+same runs took 137 to 139 s and 386 to 399 s. The whole CI run took 15 minutes.
 The seven cells hold 310 transistors, 136 of them in clkgen.
