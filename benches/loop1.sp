@@ -58,6 +58,7 @@ let amag = db(aota)
 
 let gain_db = amag[0]
 let fc = -1
+let phc = -1000
 let pm_deg = -1000
 meas ac fc when tmag=0 fall=last
 if fc <= 0

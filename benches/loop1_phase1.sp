@@ -28,7 +28,7 @@ Vcode code 0 0
 xdac vdd 0 sns zd code code code code code code code code capdac
 Vref ref 0 0
 
-* int2 sampling capacitor and summing branch on Y1
+* int2 and the summing capacitors leave Y1 in phase 1; the phase-2 load stays as a margin
 Cy1 y1 0 0.3p
 
 x1 vdd 0 vcm sns ref y1 p1 p1b p2 p2b rsti rstib vbp vbpc vbn vbnc int1
@@ -51,6 +51,7 @@ let tmag = db(tloop)
 let tph = 180 / pi * cph(tloop)
 
 let fc = -1
+let phc = -1000
 let pm_deg = -1000
 meas ac fc when tmag=0 fall=last
 if fc <= 0

@@ -1,7 +1,8 @@
 # Ilocap
 
 Ilocap is a capacitance-to-digital converter IP for SKY130 at 1.8 V. It reads a capacitive
-pressure sensor with a 2 to 9 pF baseline and resolves changes of a few tens of attofarads. The
+pressure sensor with a 2 to 9 pF baseline and is specified to resolve 50 aF rms in a 256-cycle
+conversion. The
 converter is a second-order switched-capacitor incremental sigma-delta modulator with charge
 balancing. A zoom-in CapDAC on the first integrator's virtual ground is driven in antiphase to
 the sensor, so only CX minus CZ reaches the 160 fF reference capacitor Cref. One driver swings
@@ -49,7 +50,7 @@ The noise, INL, model agreement, model residual, logic and flow rows are not bui
 ## Use
 
 ```
-make convert    # one conversion of the 40 fF step at typical, printed
+make convert    # the 40 fF step at typical, and its 2 MHz stretch run, printed
 make test       # the check that CI runs: the tests, then signoff run on signoff/ilocap.toml
 ```
 
@@ -66,8 +67,9 @@ Each clock cycle has two phases. In phase 1 (CLK high) OTA1 is in unity gain and
 In phase 2 (CLK low) Cint closes the loop, EXC rises, ZD falls and REF moves one rail, so the
 charge VDD (CX - CZ -/+ Cref) lands on Cint. SNS sits at the same potential in both phases, so
 OTA1's offset and the 22 pF on SNS produce no charge. int2 samples Y1 at the end of phase 2 and
-integrates it in phase 1, and the latch decides on the passive sum 2 Y1 + Y2 at the rising CLK
-edge. BS = 1 makes REF fall in the next phase 2.
+integrates it in phase 1, and the latch decides on a passive sum of Y1 and Y2 at the rising CLK
+edge. In the loop's normalised units the sum weights the first integrator by
+c = 2. BS = 1 makes REF fall in the next phase 2.
 
 RST is registered on the rising CLK edge. While it is high, both integrators are reset and the
 SR latch is cleared. The latch does not fire at the edge that releases the reset, so the first
@@ -109,8 +111,9 @@ After 136 cycles it raises DONE, and RANGE when the code ends at 0 or 255.
 
 The plan allows one thread 2 minutes for a 100-cycle conversion and 4 minutes for the search.
 Both runs are over. The figures are ngspice's own analysis time at tt, from the logs of
-`signoff sim signoff/ilocap.toml step --corner tt` (four conversions side by side) and
-`signoff sim signoff/ilocap.toml calib --corner tt --samples 0` (two searches side by side):
+`signoff sim signoff/ilocap.toml step --corner tt` and
+`signoff sim signoff/ilocap.toml calib --corner tt --samples 0`, started together, so four
+conversions and two searches shared the 8 cores:
 
 | Run | CPU seconds | Budget |
 |---|---|---|
