@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := int1 int2 quant capdac clkgen driver bias
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl convert test clean
+.PHONY: all netlist rtl convert crossings test clean
 
 all: netlist rtl
 
@@ -33,7 +33,13 @@ build/rtl/ilocap_cal.vvp: rtl/ilocap_cal.sv benches/cal_cosim.v
 convert: netlist
 	signoff sim signoff/ilocap.toml step --corner tt
 
-# the check that CI runs
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlist
+	$(PYTHON) benches/crossings.py
+
+# the check that CI runs: the tests, then signoff run on every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/ilocap.toml
+	@for config in $(CONFIGS); do echo "=== signoff run $$config"; signoff run $$config || exit 1; done

@@ -8,8 +8,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilocap.bench import CODE_BITS, ROOT, Setup, bias_lines, capdac_at, run_ngspice  # noqa: E402
-from ilocap.conversion import PINS, clock_lines, cpu_seconds, sensor_lines  # noqa: E402
-from ilocap.measure import parse_figures  # noqa: E402
+from ilocap.conversion import BS_VALID, PINS, clock_lines, cpu_seconds, sensor_lines  # noqa: E402
+from ilocap.measure import late_moves, parse_figures, read_wrdata  # noqa: E402
 
 SEARCH_CYCLES = 136
 CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -49,6 +49,7 @@ aout [{code_nodes} logic_int_rst logic_done logic_range] [{analog_nodes} cal_int
 .control
 set num_threads=1
 run
+wrdata bs.txt v(bs)
 {measures}meas tran done_level find v(done) at={stop - period / 4:.6e}
 meas tran range_level find v(range) at={stop - period / 4:.6e}
 rusage all
@@ -64,6 +65,17 @@ def main() -> None:
                     str(ROOT / "rtl" / "ilocap_cal.sv"), str(ROOT / "benches" / "cal_cosim.v")],
                    check=True)
     log = run_ngspice(setup, "search", search_deck(setup, cx))
+
+    # the logic reads BS at falling CLK edges, so it must hold from BS_VALID after each rising
+    # edge to the next one
+    period = 1 / setup.fclk
+    xs, (bs,) = read_wrdata(str(setup.workdir / "bs.txt"), 1)
+    windows = [(period / 2 + cycle * period + BS_VALID, period / 2 + (cycle + 1) * period)
+               for cycle in range(SEARCH_CYCLES + 4)]
+    moves = late_moves(xs, bs, windows, setup.vdd)
+    if moves:
+        raise SystemExit("BS moved inside its valid window at "
+                         + ", ".join(f"{time * 1e6:.4f} us" for time in moves[:5]))
     names = [f"code{bit}" for bit in range(CODE_BITS)] + ["done_level", "range_level"]
     levels = parse_figures(log, names)
     for name, level in levels.items():

@@ -1,4 +1,5 @@
-"""40 fF step: two 100-cycle conversions at 9.00 and 9.04 pF, at the code nearest 9.00 pF."""
+"""40 fF step at both ends of the baseline range: two 100-cycle conversions at 2.00 and
+2.04 pF, and two at 9.00 and 9.04 pF, each pair at the code nearest its lower baseline."""
 
 import sys
 from pathlib import Path
@@ -8,39 +9,49 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilocap.bench import Setup, capdac_bits, check_full_scale, cref  # noqa: E402
 from ilocap.conversion import finish_conversion, start_conversions, wait_all  # noqa: E402
 from ilocap.decimator import decimate, step_error_pct  # noqa: E402
-from ilocap.measure import capdac_capacitance, nearest_code  # noqa: E402
+from ilocap.measure import capdac_capacitance, nearest_code, worst_error  # noqa: E402
 
 CYCLES = 100
-BASELINE = 9.00e-12
+BASELINES = (2.00e-12, 9.00e-12)
 STEP = 40e-15
 
 
 def main() -> None:
     setup = Setup.from_environment()
-    runs = [("low", BASELINE, None), ("high", BASELINE + STEP, None)]
-
     fixed, bits = capdac_bits(setup)
     check_full_scale(setup, fixed, bits)
-    code = nearest_code(fixed, bits, BASELINE)
     cref_value = cref(setup)
+    codes = {cx: nearest_code(fixed, bits, cx) for cx in BASELINES}
 
-    processes = start_conversions(setup, [(name, cx, code) for name, cx, _ in runs], CYCLES)
+    runs = []
+    for cx, code in codes.items():
+        tag = f"{cx * 1e12:.0f}p"
+        runs += [(f"low{tag}", cx, code), (f"high{tag}", cx + STEP, code)]
+    processes = start_conversions(setup, runs, CYCLES)
     wait_all(processes)
-    first, idd_low, cpu_low = finish_conversion(setup, "low", CYCLES)
-    second, idd_high, cpu_high = finish_conversion(setup, "high", CYCLES)
+    done = {name: finish_conversion(setup, name, CYCLES) for name, _, _ in runs}
 
-    (setup.workdir / "bits.txt").write_text(
-        "# d_n of the 9.00 and 9.04 pF conversions\n"
-        + "".join(f"{a} {b}\n" for a, b in zip(first, second)))
-    print(f"code = {code}")
-    print(f"cz_ff = {capdac_capacitance(fixed, bits, code) * 1e15:.4f}")
     print(f"cref_ff = {cref_value * 1e15:.4f}")
-    print(f"x_low = {decimate(first):.6f}")
-    print(f"x_high = {decimate(second):.6f}")
-    print(f"cpu_low_s = {cpu_low:.1f}")
-    print(f"cpu_high_s = {cpu_high:.1f}")
-    print(f"err_pct = {step_error_pct(first, second, cref_value, STEP):.4f}")
-    print(f"idd_ua = {(idd_low + idd_high) / 2 * 1e6:.2f}")
+    errors = {}
+    for cx, code in codes.items():
+        tag = f"{cx * 1e12:.0f}p"
+        first, second = done[f"low{tag}"], done[f"high{tag}"]
+        (setup.workdir / f"bits_{tag}.txt").write_text(
+            f"# d_n of the {cx * 1e12:.2f} and {(cx + STEP) * 1e12:.2f} pF conversions\n"
+            + "".join(f"{a} {b}\n" for a, b in zip(first.bits, second.bits)))
+        errors[cx] = step_error_pct(first.bits, second.bits, cref_value, STEP)
+        print(f"code_{tag} = {code}")
+        print(f"cz_{tag}_ff = {capdac_capacitance(fixed, bits, code) * 1e15:.4f}")
+        print(f"x_low_{tag} = {decimate(first.bits):.6f}")
+        print(f"x_high_{tag} = {decimate(second.bits):.6f}")
+        print(f"err_{tag}_pct = {errors[cx]:.4f}")
+
+    levels = [level for run in done.values() for level in run.y1_levels]
+    print(f"y1_low_v = {min(levels):.4f}")
+    print(f"y1_high_v = {max(levels):.4f}")
+    print(f"cpu_max_s = {max(run.cpu for run in done.values()):.1f}")
+    print(f"err_pct = {worst_error(list(errors.values())):.4f}")
+    print(f"idd_ua = {max(run.idd for run in done.values()) * 1e6:.2f}")
 
 
 if __name__ == "__main__":

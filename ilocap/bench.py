@@ -65,10 +65,11 @@ def run_ngspice(setup: Setup, name: str, deck: str) -> str:
     return text
 
 
-def bias_lines() -> str:
-    """Supply, VCM through 10 kohm and the bias current sink of the bench."""
+def bias_lines(vcm_ac: bool = False) -> str:
+    """Supply, VCM through 10 kohm and the bias current sink of the bench. VCM can carry the
+    AC stimulus of a loop bench."""
     return ("vdd vdd 0 {vdd}\n"
-            "vvcm vcm_source 0 {vcm}\n"
+            f"vvcm vcm_source 0 dc {{vcm}}{' ac 1' if vcm_ac else ''}\n"
             "rvcm vcm_source vcm 10k\n"
             "* IBIAS sink with a finite output resistance\n"
             "iibias ibias 0 {ibias}\n"

@@ -2,15 +2,19 @@
 
 from __future__ import annotations
 
-import os
 import re
 import subprocess
-from pathlib import Path
+from dataclasses import dataclass
 
-from ilocap.bench import CODE_BITS, ROOT, Setup, bias_lines, run_ngspice
-from ilocap.measure import MeasureError, mean, read_wrdata, sample_bits
+from ilocap.bench import CODE_BITS, Setup, bias_lines
+from ilocap.measure import (MeasureError, interpolate, late_moves, mean, read_wrdata,
+                            sample_bits)
 
 RESET_CYCLES = 3
+# BS holds from this long after the rising CLK edge that strobes the latch until the next one
+BS_VALID = 20e-9
+# each bit is read this long before phase 2 ends, where the driver has steered REF with it
+READ_BEFORE_EDGE = 10e-9
 PINS = ("vdd 0 vcm ibias clk rst " + " ".join(f"code{bit}" for bit in range(CODE_BITS))
         + " exc sns bs")
 
@@ -53,12 +57,12 @@ def conversion_deck(setup: Setup, name: str, cx: float, code: int, cycles: int) 
 vrst rst_source 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 2e-9:.6e} 0)
 rrst rst_source rst 50
 xdut {PINS} ilocap
-.save v(bs) vdd#branch
+.save v(bs) vdd#branch v(xdut.y1) v(xdut.xint1.vcmf)
 .tran 1n {stop:.6e} 0 5n
 .control
 set num_threads=1
 run
-wrdata {name}.txt v(bs) vdd#branch
+wrdata {name}.txt v(bs) vdd#branch v(xdut.y1) v(xdut.xint1.vcmf)
 rusage all
 .endc
 .end
@@ -66,11 +70,20 @@ rusage all
 
 
 def conversion_window(setup: Setup, cycles: int) -> tuple[list[float], float, float]:
-    """Sample times of d_0 .. d_(N-1) and the conversion's start and end."""
+    """Read times of d_0 .. d_(N-1), at the end of the phase 2 that each steers, and the
+    conversion's start and end."""
     period = 1 / setup.fclk
     start = RESET_CYCLES * period + period / 2
-    samples = [(RESET_CYCLES + 1 + n) * period + 1e-9 for n in range(cycles)]
+    samples = [start + (n + 1) * period - READ_BEFORE_EDGE for n in range(cycles)]
     return samples, start, start + cycles * period
+
+
+def valid_windows(setup: Setup, cycles: int) -> list[tuple[float, float]]:
+    """Where BS must hold: from BS_VALID after each rising CLK edge of the conversion, the one
+    that releases reset included, to the next rising edge."""
+    period = 1 / setup.fclk
+    start = RESET_CYCLES * period + period / 2
+    return [(start + n * period + BS_VALID, start + (n + 1) * period) for n in range(cycles)]
 
 
 def start_conversions(setup: Setup, runs: list[tuple[str, float, int]], cycles: int):
@@ -86,19 +99,35 @@ def start_conversions(setup: Setup, runs: list[tuple[str, float, int]], cycles: 
     return processes
 
 
-def finish_conversion(setup: Setup, name: str, cycles: int) -> tuple[list[int], float, float]:
-    """Bits d_0 .. d_(N-1), mean supply current and CPU seconds of one finished run."""
+@dataclass
+class Conversion:
+    """One finished conversion: d_0 .. d_(N-1), mean supply current, Y1 from VCMF at the end
+    of each phase 2, and ngspice's CPU seconds."""
+
+    bits: list[int]
+    idd: float
+    y1_levels: list[float]
+    cpu: float
+
+
+def finish_conversion(setup: Setup, name: str, cycles: int) -> Conversion:
+    """Read one finished run; a bit that moves inside its valid window fails it."""
     log = (setup.workdir / f"{name}.log").read_text()
     for line in log.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "fatal" in lowered:
             raise SystemExit(f"{name}: ngspice reported '{line.strip()}'")
-    xs, (bs, supply) = read_wrdata(str(setup.workdir / f"{name}.txt"), 2)
+    xs, (bs, supply, y1, vcmf) = read_wrdata(str(setup.workdir / f"{name}.txt"), 4)
     samples, start, stop = conversion_window(setup, cycles)
+    moves = late_moves(xs, bs, valid_windows(setup, cycles), setup.vdd)
+    if moves:
+        raise MeasureError(f"{name}: BS moved inside its valid window at "
+                           + ", ".join(f"{time * 1e6:.4f} us" for time in moves[:5]))
     bits = sample_bits(xs, bs, samples, setup.vdd)
     if bits[0] != 0:
         raise MeasureError(f"{name}: d_0 is 1, so reset did not clear the latch")
-    return bits, -mean(xs, supply, start, stop), cpu_seconds(log)
+    levels = [interpolate(xs, y1, time) - interpolate(xs, vcmf, time) for time in samples]
+    return Conversion(bits, -mean(xs, supply, start, stop), levels, cpu_seconds(log))
 
 
 def wait_all(processes) -> None:

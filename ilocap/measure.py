@@ -128,3 +128,40 @@ def parse_figures(text: str, names: Sequence[str]) -> dict[str, float]:
     if missing:
         raise MeasureError("missing " + ", ".join(missing))
     return found
+
+
+def late_moves(xs: Sequence[float], volts: Sequence[float],
+               windows: Sequence[tuple[float, float]], vdd: float) -> list[float]:
+    """Times at which a logic signal crosses half of vdd inside any window (start, stop).
+
+    A bit that must hold through each window shows up here when it moves late.
+    """
+    if not xs:
+        raise MeasureError("no data")
+    half = vdd / 2
+    moves = []
+    index = 0
+    for start, stop in windows:
+        if not stop > start:
+            raise MeasureError(f"empty window {start:g} to {stop:g}")
+        high = interpolate(xs, volts, start) > half
+        interpolate(xs, volts, stop)
+        while index < len(xs) and xs[index] <= start:
+            index += 1
+        scan = index
+        while scan < len(xs) and xs[scan] < stop:
+            if (volts[scan] > half) != high:
+                moves.append(xs[scan])
+                break
+            scan += 1
+        else:
+            if (interpolate(xs, volts, stop) > half) != high:
+                moves.append(stop)
+    return moves
+
+
+def worst_error(errors: Sequence[float]) -> float:
+    """The error farthest from zero, with its sign."""
+    if not errors:
+        raise MeasureError("no errors to compare")
+    return max(errors, key=abs)

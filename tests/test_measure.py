@@ -1,7 +1,8 @@
 import pytest
 
-from ilocap.measure import (MeasureError, capdac_capacitance, interpolate, mean,
-                            nearest_code, parse_figures, read_wrdata, sample_bits)
+from ilocap.measure import (MeasureError, capdac_capacitance, interpolate, late_moves, mean,
+                            nearest_code, parse_figures, read_wrdata, sample_bits,
+                            worst_error)
 
 
 def test_interpolate_known():
@@ -75,3 +76,56 @@ def test_parse_figures():
         parse_figures(text + "cref = 1\n", ["cref"])
     with pytest.raises(MeasureError):
         parse_figures("cref = abc\n", ["cref"])
+
+
+def _bit_wave(edges, levels, rise=1e-9, stop=10e-6):
+    """A 0/1.8 V waveform that moves to levels[k] at edges[k]."""
+    xs, ys = [0.0], [0.0]
+    for edge, level in zip(edges, levels):
+        xs += [edge, edge + rise]
+        ys += [ys[-1], 1.8 * level]
+    xs.append(stop)
+    ys.append(ys[-1])
+    return xs, ys
+
+
+WINDOWS = [(0.52e-6, 1.5e-6), (1.52e-6, 2.5e-6), (2.52e-6, 3.5e-6)]
+
+
+def test_late_moves_quiet_when_decisions_are_early():
+    xs, ys = _bit_wave([1.505e-6, 2.505e-6], [1, 0])
+    assert late_moves(xs, ys, WINDOWS, 1.8) == []
+
+
+def test_late_moves_finds_a_late_bit():
+    # moved 480 ns after its decision, at the next falling clock edge
+    xs, ys = _bit_wave([1.505e-6, 1.985e-6], [1, 0])
+    moves = late_moves(xs, ys, WINDOWS, 1.8)
+    assert len(moves) == 1
+    assert 1.985e-6 <= moves[0] <= 1.987e-6
+
+
+def test_late_moves_each_window_and_order():
+    xs, ys = _bit_wave([0.9e-6, 2.9e-6], [1, 0])
+    assert [round(t * 1e7) for t in late_moves(xs, ys, WINDOWS, 1.8)] == [9, 29]
+    xs, ys = _bit_wave([2.9e-6, 0.9e-6][::-1], [1, 0])
+    assert len(late_moves(xs, ys, WINDOWS, 1.8)) == 2
+
+
+def test_late_moves_garbled():
+    xs, ys = _bit_wave([1.505e-6], [1])
+    with pytest.raises(MeasureError):
+        late_moves(xs, ys, [(5e-6, 20e-6)], 1.8)
+    with pytest.raises(MeasureError):
+        late_moves(xs, ys, [(2e-6, 2e-6)], 1.8)
+    with pytest.raises(MeasureError):
+        late_moves([], [], WINDOWS, 1.8)
+
+
+def test_worst_error_keeps_sign_in_both_orders():
+    assert worst_error([0.3, -0.7]) == -0.7
+    assert worst_error([-0.7, 0.3]) == -0.7
+    assert worst_error([0.9, -0.2]) == 0.9
+    assert worst_error([-0.2, 0.9]) == 0.9
+    with pytest.raises(MeasureError):
+        worst_error([])

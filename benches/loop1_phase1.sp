@@ -1,70 +1,0 @@
-* loop1_phase1: OTA1 in unity gain in phase 1, driving SNS with sensor, CapDAC and parasitics
-
-* supplies and bias
-Vdd vdd 0 {vdd}
-Ibias ib 0 {ibias}
-Ribias ib 0 10meg
-xbias vdd 0 ib vbp vbpc vbn vbnc bias
-
-* VCM from the bench carries the AC stimulus
-Vcm vcmsrc 0 dc {vcm} ac 1
-Rvcm vcmsrc vcm 10k
-
-* phase 1 closed, phase 2 and reset open
-Vp1 p1 0 {vdd}
-Vp1b p1b 0 0
-Vp2 p2 0 0
-Vp2b p2b 0 {vdd}
-Vrst rsti 0 0
-Vrstb rstib 0 {vdd}
-
-* sensor, CapDAC and board load on SNS
-Vexc exc 0 {vdd}
-Rexc exc sx 1k
-Cx sx sns 9p
-Csns sns 0 2p
-Vzd zd 0 0
-Vcode code 0 0
-xdac vdd 0 sns zd code code code code code code code code capdac
-Vref ref 0 0
-
-* int2 and the summing capacitors leave Y1 in phase 1; the phase-2 load stays as a margin
-Cy1 y1 0 0.3p
-
-x1 vdd 0 vcm sns ref y1 p1 p1b p2 p2b rsti rstib vbp vbpc vbn vbnc int1
-
-.control
-set num_threads=1
-op
-let y1op = v(y1)
-let snsop = v(sns)
-echo "y1op = $&y1op"
-if abs(y1op - snsop) > 0.2
-  echo "ERROR: operating point off, Y1 $&y1op V, SNS $&snsop V"
-  quit 1
-end
-
-ac dec 40 1 1g
-let verr = v(x1.vcmf) - v(sns)
-let tloop = v(sns) / verr
-let tmag = db(tloop)
-let tph = 180 / pi * cph(tloop)
-
-let fc = -1
-let phc = -1000
-let pm_deg = -1000
-meas ac fc when tmag=0 fall=last
-if fc <= 0
-  echo "ERROR: loop gain never crosses 0 dB"
-  quit 1
-end
-meas ac phc find tph at=fc
-let pm_deg = 180 + phc
-if pm_deg < -360 or pm_deg > 360
-  echo "ERROR: no phase at crossover"
-  quit 1
-end
-echo "fc = $&fc"
-echo "pm_deg = $&pm_deg"
-.endc
-.end
