@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilocap.bench import CODE_BITS, ROOT, Setup, bias_lines, capdac_at, run_ngspice  # noqa: E402
 from ilocap.conversion import BS_VALID, PINS, clock_lines, cpu_seconds, sensor_lines  # noqa: E402
-from ilocap.measure import late_moves, parse_figures, read_wrdata  # noqa: E402
+from ilocap.measure import interpolate, late_moves, parse_figures, read_wrdata  # noqa: E402
 
 SEARCH_CYCLES = 136
 CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -44,12 +44,12 @@ aout [{code_nodes} logic_int_rst logic_done logic_range] [{analog_nodes} cal_int
 * the logic reaches the pins through the kit's standard-cell buffers
 {buffers}xbufrst cal_int_rst 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 
-.save v(bs) v(done) v(range) {" ".join(f"v(code{bit})" for bit in range(CODE_BITS))}
+.save v(bs) v(rst) v(done) v(range) {" ".join(f"v(code{bit})" for bit in range(CODE_BITS))}
 .tran 1n {stop:.6e} 0 5n
 .control
 set num_threads=1
 run
-wrdata bs.txt v(bs)
+wrdata bs.txt v(bs) v(rst)
 {measures}meas tran done_level find v(done) at={stop - period / 4:.6e}
 meas tran range_level find v(range) at={stop - period / 4:.6e}
 rusage all
@@ -66,12 +66,13 @@ def main() -> None:
                    check=True)
     log = run_ngspice(setup, "search", search_deck(setup, cx))
 
-    # the logic reads BS at falling CLK edges, so it must hold from BS_VALID after each rising
-    # edge to the next one
+    # BS must hold from BS_VALID after each rising edge to the next one, except where INT_RST
+    # is high at the rising edge: clkgen then clears the latch at the falling edge after it
     period = 1 / setup.fclk
-    xs, (bs,) = read_wrdata(str(setup.workdir / "bs.txt"), 1)
-    windows = [(period / 2 + cycle * period + BS_VALID, period / 2 + (cycle + 1) * period)
-               for cycle in range(SEARCH_CYCLES + 4)]
+    xs, (bs, reset) = read_wrdata(str(setup.workdir / "bs.txt"), 2)
+    edges = [period / 2 + cycle * period for cycle in range(SEARCH_CYCLES + 5)]
+    windows = [(edge + BS_VALID, edge + period) for edge in edges
+               if interpolate(xs, reset, edge) < setup.vdd / 2]
     moves = late_moves(xs, bs, windows, setup.vdd)
     if moves:
         raise SystemExit("BS moved inside its valid window at "
