@@ -9,7 +9,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all netlist rtl convert crossings test clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -43,3 +43,21 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "=== signoff run $$config"; signoff run $$config || exit 1; done
+
+# int1 drawn in Magic from the kit's generators
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+.PHONY: layout
+layout: build/layout/int1.gds
+
+# Magic exits with 0 even when the script fails, so the GDS must be new.
+build/layout/int1.gds: layout/int1.tcl layout/draw.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null
+	@test -s $@ || { echo "layout/int1.tcl wrote no $@" >&2; exit 1; }
+
+# the picture in doc/ is committed, so it is only remade on request
+doc/int1_layout.png: build/layout/int1.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ \
+	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp

@@ -15,7 +15,7 @@ from ilocap.loops import check_span, codes, ota1_deck, parse_points, safe_name, 
 
 # Y1 at the end of phase 2, from VCMF, as a share of VDD: the swing of 100- and 256-cycle
 # conversions at both baselines, with 50 mV of margin at the slow corner
-SPAN = (-0.18, 0.20)
+SPAN = (-0.13, 0.125)
 LEVELS = 7
 
 

@@ -4,322 +4,316 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -200 80 0 0 {name=p3 lab=VCM}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=SNS}
-C {ipin.sym} -200 160 0 0 {name=p5 lab=REF}
-C {opin.sym} -200 200 0 0 {name=p6 lab=Y1}
-C {ipin.sym} -200 240 0 0 {name=p7 lab=P1}
-C {ipin.sym} -200 280 0 0 {name=p8 lab=P1B}
-C {ipin.sym} -200 320 0 0 {name=p9 lab=P2}
-C {ipin.sym} -200 360 0 0 {name=p10 lab=P2B}
-C {ipin.sym} -200 400 0 0 {name=p11 lab=RSTI}
-C {ipin.sym} -200 440 0 0 {name=p12 lab=RSTIB}
-C {ipin.sym} -200 480 0 0 {name=p13 lab=VBP}
-C {ipin.sym} -200 520 0 0 {name=p14 lab=VBPC}
-C {ipin.sym} -200 560 0 0 {name=p15 lab=VBN}
-C {ipin.sym} -200 600 0 0 {name=p16 lab=VBNC}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=RF0 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -30 0 1 {name=l1 lab=VCM}
-C {lab_pin.sym} 300 30 0 1 {name=l2 lab=VF1}
-C {lab_pin.sym} 280 0 0 0 {name=l3 lab=VSS}
-T {100 k segment} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 0 0 0 {name=RF1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 560 -30 0 1 {name=l4 lab=VF1}
-C {lab_pin.sym} 560 30 0 1 {name=l5 lab=VF2}
-C {lab_pin.sym} 540 0 0 0 {name=l6 lab=VSS}
-T {100 k segment} 600 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 0 0 0 {name=RF2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 820 -30 0 1 {name=l7 lab=VF2}
-C {lab_pin.sym} 820 30 0 1 {name=l8 lab=VF3}
-C {lab_pin.sym} 800 0 0 0 {name=l9 lab=VSS}
-T {100 k segment} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 0 0 0 {name=RF3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1080 -30 0 1 {name=l10 lab=VF3}
-C {lab_pin.sym} 1080 30 0 1 {name=l11 lab=VF4}
-C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=VSS}
-T {100 k segment} 1120 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1340 0 0 0 {name=RF4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1340 -30 0 1 {name=l13 lab=VF4}
-C {lab_pin.sym} 1340 30 0 1 {name=l14 lab=VF5}
-C {lab_pin.sym} 1320 0 0 0 {name=l15 lab=VSS}
-T {100 k segment} 1380 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RF5 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 -30 0 1 {name=l16 lab=VF5}
-C {lab_pin.sym} 1600 30 0 1 {name=l17 lab=VF6}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=VSS}
-T {100 k segment} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1860 0 0 0 {name=RF6 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1860 -30 0 1 {name=l19 lab=VF6}
-C {lab_pin.sym} 1860 30 0 1 {name=l20 lab=VF7}
-C {lab_pin.sym} 1840 0 0 0 {name=l21 lab=VSS}
-T {100 k segment} 1900 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2120 0 0 0 {name=RF7 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2120 -30 0 1 {name=l22 lab=VF7}
-C {lab_pin.sym} 2120 30 0 1 {name=l23 lab=VF8}
-C {lab_pin.sym} 2100 0 0 0 {name=l24 lab=VSS}
-T {100 k segment} 2160 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 220 0 0 {name=RF8 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 190 0 1 {name=l25 lab=VF8}
-C {lab_pin.sym} 300 250 0 1 {name=l26 lab=VF9}
-C {lab_pin.sym} 280 220 0 0 {name=l27 lab=VSS}
-T {100 k segment} 340 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 220 0 0 {name=RF9 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 560 190 0 1 {name=l28 lab=VF9}
-C {lab_pin.sym} 560 250 0 1 {name=l29 lab=VF10}
-C {lab_pin.sym} 540 220 0 0 {name=l30 lab=VSS}
-T {100 k segment} 600 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 220 0 0 {name=RF10 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 820 190 0 1 {name=l31 lab=VF10}
-C {lab_pin.sym} 820 250 0 1 {name=l32 lab=VF11}
-C {lab_pin.sym} 800 220 0 0 {name=l33 lab=VSS}
-T {100 k segment} 860 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 220 0 0 {name=RF11 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1080 190 0 1 {name=l34 lab=VF11}
-C {lab_pin.sym} 1080 250 0 1 {name=l35 lab=VF12}
-C {lab_pin.sym} 1060 220 0 0 {name=l36 lab=VSS}
-T {100 k segment} 1120 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1340 220 0 0 {name=RF12 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1340 190 0 1 {name=l37 lab=VF12}
-C {lab_pin.sym} 1340 250 0 1 {name=l38 lab=VF13}
-C {lab_pin.sym} 1320 220 0 0 {name=l39 lab=VSS}
-T {100 k segment} 1380 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 220 0 0 {name=RF13 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 190 0 1 {name=l40 lab=VF13}
-C {lab_pin.sym} 1600 250 0 1 {name=l41 lab=VCMF}
-C {lab_pin.sym} 1580 220 0 0 {name=l42 lab=VSS}
-T {100 k segment} 1640 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 220 0 0 {name=CF model=cap_mim_m3_1 W=49.85 L=49.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1860 190 0 1 {name=l43 lab=VCMF}
-C {lab_pin.sym} 1860 250 0 1 {name=l44 lab=VSS}
-T {5 pF, tau 7 us with 1.4 M} 1900 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 220 0 0 {name=MLEG L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {iopin.sym} -40 -600 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -40 200 0 0 {name=p2 lab=VSS}
+C {ipin.sym} 0 380 0 0 {name=p16 lab=VCM}
+C {iopin.sym} 2660 -310 0 1 {name=p7 lab=SNS}
+C {ipin.sym} 2520 -40 0 1 {name=p9 lab=REF}
+C {opin.sym} 2660 280 0 1 {name=p8 lab=Y1}
+C {ipin.sym} 2800 -20 0 0 {name=p10 lab=P1}
+C {ipin.sym} 2800 30 0 0 {name=p11 lab=P1B}
+C {ipin.sym} 2800 80 0 0 {name=p12 lab=P2}
+C {ipin.sym} 2800 130 0 0 {name=p13 lab=P2B}
+C {ipin.sym} 2800 180 0 0 {name=p14 lab=RSTI}
+C {ipin.sym} 2800 230 0 0 {name=p15 lab=RSTIB}
+C {ipin.sym} -40 -340 0 0 {name=p5 lab=VBP}
+C {ipin.sym} -40 -440 0 0 {name=p3 lab=VBPC}
+C {ipin.sym} 100 100 0 0 {name=p6 lab=VBN}
+C {ipin.sym} -40 -390 0 0 {name=p4 lab=VBNC}
+N -40 -600 1700 -600 {}
+N -40 200 1700 200 {}
+T {VBP is not used here} -200 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 200 -500 0 0 {name=MTD L=1 W=25.5 nf=2 body=VDD mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2140 190 0 1 {name=l45 lab=TB}
-C {lab_pin.sym} 2100 220 0 0 {name=l46 lab=VBN}
-C {lab_pin.sym} 2140 250 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 2140 220 0 1 {name=l48 lab=VSS}
-T {tail bias leg, 10 uA} 2160 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 440 0 0 {name=MTD L=1 W=17 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 220 -530 220 -600 {}
+N 180 -500 160 -500 {}
+N 160 -500 160 -440 {}
+N 160 -440 220 -440 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 100 0 0 {name=MLEG L=1 W=1 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 470 0 1 {name=l49 lab=TB}
-C {lab_pin.sym} 280 440 0 0 {name=l50 lab=TB}
-C {lab_pin.sym} 320 410 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} 320 440 0 1 {name=l52 lab=VDD}
-T {tail mirror diode, low Vov for headroom} 340 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 440 0 0 {name=MTAIL L=1 W=170 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
+N 220 -470 220 70 {}
+N 220 130 220 200 {}
+N 100 100 180 100 {}
+C {lab_wire.sym} 220 -250 0 0 {name=l1 lab=TB}
+T {low Vov for the tail} 40 -570 0 0 0.2 0.2 {}
+T {at ss_cold} 40 -550 0 0 0.2 0.2 {}
+T {10 uA from VBN} 240 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -380 3 0 {name=RFTB W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 220 -380 270 -380 {}
+C {lab_pin.sym} 300 -360 3 1 {name=l2 sig_type=std_logic lab=VSS}
+N 330 -380 460 -380 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 380 -500 0 0 {name=MCTB L=15 W=60 nf=4 body=VDD mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 580 470 0 1 {name=l53 lab=TAIL}
-C {lab_pin.sym} 540 440 0 0 {name=l54 lab=TB}
-C {lab_pin.sym} 580 410 0 1 {name=l55 lab=VDD}
-C {lab_pin.sym} 580 440 0 1 {name=l56 lab=VDD}
-T {95 uA, Vov near 0.12 V} 600 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 440 0 0 {name=MINA L=1 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X
+N 400 -530 400 -600 {}
+N 400 -470 430 -470 {}
+N 430 -470 430 -530 {}
+N 430 -530 400 -530 {}
+N 360 -500 350 -500 {}
+N 350 -500 350 -380 {}
+T {55 k into 8 pF keeps the} 250 -330 0 0 0.2 0.2 {}
+T {leg's flicker off the tail} 250 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 540 -500 0 0 {name=MNLEG L=1 W=15.3 nf=1 body=VDD mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 840 470 0 1 {name=l57 lab=FA}
-C {lab_pin.sym} 800 440 0 0 {name=l58 lab=VCMF}
-C {lab_pin.sym} 840 410 0 1 {name=l59 lab=TAIL}
-C {lab_pin.sym} 840 440 0 1 {name=l60 lab=TAIL}
-T {near weak inversion for gm, L 1 for ro} 860 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 440 0 0 {name=MINB L=1 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X
+N 560 -530 560 -600 {}
+N 460 -380 460 -500 {}
+N 460 -500 520 -500 {}
+N 460 -380 520 -380 {}
+C {lab_pin.sym} 520 -380 0 1 {name=l3 sig_type=std_logic lab=TBF}
+T {6 uA} 600 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 540 -100 0 0 {name=MND L=2 W=2.67 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1100 470 0 1 {name=l61 lab=FB}
-C {lab_pin.sym} 1060 440 0 0 {name=l62 lab=SNS}
-C {lab_pin.sym} 1100 410 0 1 {name=l63 lab=TAIL}
-C {lab_pin.sym} 1100 440 0 1 {name=l64 lab=TAIL}
-T {near weak inversion for gm, L 1 for ro} 1120 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 440 0 0 {name=MNLEG L=1 W=8.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 560 -470 560 -130 {}
+N 520 -100 500 -100 {}
+N 500 -100 500 -160 {}
+N 500 -160 560 -160 {}
+C {lab_wire.sym} 560 -430 0 0 {name=l4 lab=NBD}
+C {sky130_fd_pr/res_high_po.sym} 560 20 0 0 {name=RND W=1.41 L=96 model=res_high_po spiceprefix=X mult=1}
+N 560 -70 560 -10 {}
+C {lab_pin.sym} 540 20 0 0 {name=l5 sig_type=std_logic lab=VSS}
+N 560 50 560 200 {}
+C {lab_wire.sym} 560 -40 0 0 {name=l6 lab=NS}
+T {sink replica at 1/12:} 600 -60 0 0 0.2 0.2 {}
+T {W 2.67, 96 um of poly} 600 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 -260 3 0 {name=RFNB W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 560 -260 610 -260 {}
+C {lab_pin.sym} 640 -240 3 1 {name=l7 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 760 80 0 0 {name=MCNB L=15 W=60 nf=4 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1360 470 0 1 {name=l65 lab=NB}
-C {lab_pin.sym} 1320 440 0 0 {name=l66 lab=TB}
-C {lab_pin.sym} 1360 410 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 1360 440 0 1 {name=l68 lab=VDD}
-T {sink bias leg, 5 uA} 1380 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=MND L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 670 -260 740 -260 {}
+N 740 -260 740 80 {}
+N 740 80 740 80 {}
+N 780 50 810 50 {}
+N 810 50 810 110 {}
+N 810 110 780 110 {}
+N 780 110 780 200 {}
+N 740 -260 820 -260 {}
+C {lab_pin.sym} 820 -260 0 1 {name=l8 sig_type=std_logic lab=NB}
+T {55 k into 8 pF} 600 -330 0 0 0.2 0.2 {}
+T {MOS capacitor} 830 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 -500 0 1 {name=MTOPA L=2 W=28 nf=2 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 410 0 1 {name=l69 lab=NB}
-C {lab_pin.sym} 1580 440 0 0 {name=l70 lab=NB}
-C {lab_pin.sym} 1620 470 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 1620 440 0 1 {name=l72 lab=VSS}
-T {low Vov, sinks get ro at the VBNC level} 1640 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 440 0 0 {name=MSINKA L=2 W=54 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 -380 0 1 {name=MPCA L=2 W=72 nf=6 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1880 410 0 1 {name=l73 lab=FA}
-C {lab_pin.sym} 1840 440 0 0 {name=l74 lab=NB}
-C {lab_pin.sym} 1880 470 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1880 440 0 1 {name=l76 lab=VSS}
-T {75 uA, long for ro} 1900 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 440 0 0 {name=MSINKB L=2 W=54 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 -240 0 1 {name=MNCA L=3 W=33 nf=3 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2140 410 0 1 {name=l77 lab=FB}
-C {lab_pin.sym} 2100 440 0 0 {name=l78 lab=NB}
-C {lab_pin.sym} 2140 470 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 2140 440 0 1 {name=l80 lab=VSS}
-T {75 uA, long for ro} 2160 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 660 0 0 {name=MNCA L=3 W=33 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 -60 0 1 {name=MSINKA L=2 W=32 nf=4 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 630 0 1 {name=l81 lab=MIR}
-C {lab_pin.sym} 280 660 0 0 {name=l82 lab=VBNC}
-C {lab_pin.sym} 320 690 0 1 {name=l83 lab=FA}
-C {lab_pin.sym} 320 660 0 1 {name=l84 lab=VSS}
-T {27 uA branch, long for gain} 340 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 660 0 0 {name=MNCB L=3 W=33 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/res_high_po.sym} 980 60 0 0 {name=RSA W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+N 980 -600 980 -530 {}
+N 980 -470 980 -410 {}
+N 980 -350 980 -270 {}
+N 980 -210 980 -90 {}
+N 980 -30 980 30 {}
+N 980 90 980 200 {}
+C {lab_pin.sym} 960 60 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -380 0 1 {name=l10 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1020 -240 0 1 {name=l11 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1020 -60 0 1 {name=l12 sig_type=std_logic lab=NB}
+C {lab_wire.sym} 980 -430 0 0 {name=l13 lab=PA}
+C {lab_wire.sym} 980 -120 0 0 {name=l14 lab=FA}
+C {lab_wire.sym} 980 5 0 0 {name=l15 lab=SA}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1600 -500 0 0 {name=MTOPB L=2 W=28 nf=2 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 580 630 0 1 {name=l85 lab=Y1}
-C {lab_pin.sym} 540 660 0 0 {name=l86 lab=VBNC}
-C {lab_pin.sym} 580 690 0 1 {name=l87 lab=FB}
-C {lab_pin.sym} 580 660 0 1 {name=l88 lab=VSS}
-T {27 uA branch, long for gain} 600 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 660 0 0 {name=MPCA L=2 W=72 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1600 -380 0 0 {name=MPCB L=2 W=72 nf=6 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 840 690 0 1 {name=l89 lab=MIR}
-C {lab_pin.sym} 800 660 0 0 {name=l90 lab=VBPC}
-C {lab_pin.sym} 840 630 0 1 {name=l91 lab=PA}
-C {lab_pin.sym} 840 660 0 1 {name=l92 lab=VDD}
-T {27 uA branch, long for gain} 860 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 660 0 0 {name=MPCB L=2 W=72 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1600 -240 0 0 {name=MNCB L=3 W=33 nf=3 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1100 690 0 1 {name=l93 lab=Y1}
-C {lab_pin.sym} 1060 660 0 0 {name=l94 lab=VBPC}
-C {lab_pin.sym} 1100 630 0 1 {name=l95 lab=PB}
-C {lab_pin.sym} 1100 660 0 1 {name=l96 lab=VDD}
-T {27 uA branch, long for gain} 1120 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 660 0 0 {name=MTOPA L=2 W=56 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1600 -60 0 0 {name=MSINKB L=2 W=32 nf=4 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1360 690 0 1 {name=l97 lab=PA}
-C {lab_pin.sym} 1320 660 0 0 {name=l98 lab=MIR}
-C {lab_pin.sym} 1360 630 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 1360 660 0 1 {name=l100 lab=VDD}
-T {LVT mirror for swing at 1.62 V} 1380 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 660 0 0 {name=MTOPB L=2 W=56 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/res_high_po.sym} 1620 60 0 0 {name=RSB W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+N 1620 -600 1620 -530 {}
+N 1620 -470 1620 -410 {}
+N 1620 -350 1620 -270 {}
+N 1620 -210 1620 -90 {}
+N 1620 -30 1620 30 {}
+N 1620 90 1620 200 {}
+C {lab_pin.sym} 1600 60 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 -380 0 0 {name=l17 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1580 -240 0 0 {name=l18 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1580 -60 0 0 {name=l19 sig_type=std_logic lab=NB}
+C {lab_wire.sym} 1620 -430 0 0 {name=l20 lab=PB}
+C {lab_wire.sym} 1620 -120 0 0 {name=l21 lab=FB}
+C {lab_wire.sym} 1620 5 0 0 {name=l22 lab=SB}
+N 1020 -500 1100 -500 {}
+N 1100 -500 1580 -500 {}
+N 1100 -500 1100 -310 {}
+N 1100 -310 980 -310 {}
+C {lab_wire.sym} 1060 -310 0 0 {name=l23 lab=MIR}
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 -420 0 0 {name=MTAIL L=1 W=306 nf=18 body=VDD mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 690 0 1 {name=l101 lab=PB}
-C {lab_pin.sym} 1580 660 0 0 {name=l102 lab=MIR}
-C {lab_pin.sym} 1620 630 0 1 {name=l103 lab=VDD}
-C {lab_pin.sym} 1620 660 0 1 {name=l104 lab=VDD}
-T {LVT mirror for swing at 1.62 V} 1640 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1860 660 0 0 {name=CINT model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1860 630 0 1 {name=l105 lab=SNS}
-C {lab_pin.sym} 1860 690 0 1 {name=l106 lab=CI}
-T {Cint 2 pF, top plate on SNS} 1900 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 660 0 0 {name=CREF model=cap_mim_m3_1 W=8.794 L=8.794 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2120 630 0 1 {name=l107 lab=SNS}
-C {lab_pin.sym} 2120 690 0 1 {name=l108 lab=REF}
-T {Cref 160 fF, top plate on SNS} 2160 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 880 0 0 {name=S1N L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1300 -450 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260 -420 0 0 {name=l25 sig_type=std_logic lab=TBF}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -260 0 0 {name=MINA L=1 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 850 0 1 {name=l109 lab=Y1}
-C {lab_pin.sym} 280 880 0 0 {name=l110 lab=P1}
-C {lab_pin.sym} 320 910 0 1 {name=l111 lab=SNS}
-C {lab_pin.sym} 320 880 0 1 {name=l112 lab=VSS}
-T {phase 1 unity gain, 150 ohm into 22 pF} 340 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 880 0 0 {name=S1P L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -260 0 1 {name=MINB L=1 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 580 910 0 1 {name=l113 lab=Y1}
-C {lab_pin.sym} 540 880 0 0 {name=l114 lab=P1B}
-C {lab_pin.sym} 580 850 0 1 {name=l115 lab=SNS}
-C {lab_pin.sym} 580 880 0 1 {name=l116 lab=VDD}
-T {phase 1 unity gain, 150 ohm into 22 pF} 600 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 820 880 0 0 {name=S2N L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 1220 -290 1380 -290 {}
+N 1300 -390 1300 -290 {}
+N 1220 -260 1250 -260 {}
+N 1250 -260 1250 -290 {}
+N 1380 -260 1350 -260 {}
+N 1350 -260 1350 -290 {}
+C {lab_wire.sym} 1300 -330 0 0 {name=l26 lab=TAIL}
+C {lab_pin.sym} 1180 -260 0 0 {name=l27 sig_type=std_logic lab=VCMF}
+C {lab_pin.sym} 1420 -260 0 1 {name=l28 sig_type=std_logic lab=SNS}
+N 1220 -230 1220 -150 {}
+N 1220 -150 980 -150 {}
+N 1380 -230 1380 -150 {}
+N 1380 -150 1620 -150 {}
+T {mirror: low gm at 10 uA,} 1720 -540 0 0 0.2 0.2 {}
+T {pole near 100 MHz} 1720 -520 0 0 0.2 0.2 {}
+T {cascodes: 10 uA, long for ro} 1120 -110 0 0 0.2 0.2 {}
+T {sinks 66 uA, degenerated:} 1120 30 0 0 0.2 0.2 {}
+T {2.1 k carries 0.15 V, so the} 1120 50 0 0 0.2 0.2 {}
+T {sink noise is 4kT I/V, no flicker} 1120 70 0 0 0.2 0.2 {}
+T {112 uA, 60 mV past} 1330 -470 0 0 0.2 0.2 {}
+T {Vdsat at ss_cold} 1330 -450 0 0 0.2 0.2 {}
+T {weak inversion for gm,} 1120 -200 0 0 0.2 0.2 {}
+T {the pair sets the noise} 1120 -180 0 0 0.2 0.2 {}
+N 1620 -310 1760 -310 {}
+C {lab_wire.sym} 1700 -310 0 0 {name=l29 lab=Y1}
+C {sky130_fd_pr/nfet3_01v8.sym} 1900 -330 1 0 {name=S2N L=0.15 W=4 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 840 850 0 1 {name=l117 lab=CI}
-C {lab_pin.sym} 800 880 0 0 {name=l118 lab=P2}
-C {lab_pin.sym} 840 910 0 1 {name=l119 lab=Y1}
-C {lab_pin.sym} 840 880 0 1 {name=l120 lab=VSS}
-T {phase 2 integration} 860 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 880 0 0 {name=S2P L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 1900 -150 3 0 {name=S2P L=0.15 W=8 nf=1 body=VDD mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1100 910 0 1 {name=l121 lab=CI}
-C {lab_pin.sym} 1060 880 0 0 {name=l122 lab=P2B}
-C {lab_pin.sym} 1100 850 0 1 {name=l123 lab=Y1}
-C {lab_pin.sym} 1100 880 0 1 {name=l124 lab=VDD}
-T {phase 2 integration} 1120 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 880 0 0 {name=SRN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 1760 -310 1870 -310 {}
+N 1870 -310 1870 -170 {}
+N 1930 -310 1930 -170 {}
+C {lab_pin.sym} 1900 -350 0 1 {name=l30 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 1900 -130 0 1 {name=l31 sig_type=std_logic lab=P2B}
+T {phase 2: Cint in the loop} 1950 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2190 -310 1 0 {name=CINT model=cap_mim_m3_1 W=44.5 L=44.5 MF=1 spiceprefix=X}
+N 1930 -310 2160 -310 {}
+C {lab_wire.sym} 2060 -310 0 0 {name=l32 lab=CI}
+T {Cint 4 pF: halves the swing of Y1} 2080 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2190 -560 1 0 {name=SRN L=0.15 W=1 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1360 850 0 1 {name=l125 lab=CI}
-C {lab_pin.sym} 1320 880 0 0 {name=l126 lab=RSTI}
-C {lab_pin.sym} 1360 910 0 1 {name=l127 lab=SNS}
-C {lab_pin.sym} 1360 880 0 1 {name=l128 lab=VSS}
-T {reset, a whole cycle to clear 2 pF} 1380 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 880 0 0 {name=SRP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 2190 -420 3 0 {name=SRP L=0.15 W=2 nf=1 body=VDD mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 910 0 1 {name=l129 lab=CI}
-C {lab_pin.sym} 1580 880 0 0 {name=l130 lab=RSTIB}
-C {lab_pin.sym} 1620 850 0 1 {name=l131 lab=SNS}
-C {lab_pin.sym} 1620 880 0 1 {name=l132 lab=VDD}
-T {reset, a whole cycle to clear 2 pF} 1640 920 0 0 0.2 0.2 {}
-C {capa.sym} 1860 880 0 0 {name=CW1 m=1 value=50f footprint=1206 device="wire"}
-C {lab_pin.sym} 1860 850 0 1 {name=l133 lab=Y1}
-C {lab_pin.sym} 1860 910 0 1 {name=l134 lab=VSS}
-T {wire estimate} 1900 920 0 0 0.2 0.2 {}
-C {capa.sym} 2120 880 0 0 {name=CW2 m=1 value=50f footprint=1206 device="wire"}
-C {lab_pin.sym} 2120 850 0 1 {name=l135 lab=SNS}
-C {lab_pin.sym} 2120 910 0 1 {name=l136 lab=VSS}
-T {wire estimate} 2160 920 0 0 0.2 0.2 {}
-C {capa.sym} 300 1100 0 0 {name=CW3 m=1 value=10f footprint=1206 device="wire"}
-C {lab_pin.sym} 300 1070 0 1 {name=l137 lab=P1}
-C {lab_pin.sym} 300 1130 0 1 {name=l138 lab=VSS}
-T {wire estimate} 340 1140 0 0 0.2 0.2 {}
-C {capa.sym} 560 1100 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire"}
-C {lab_pin.sym} 560 1070 0 1 {name=l139 lab=P1B}
-C {lab_pin.sym} 560 1130 0 1 {name=l140 lab=VSS}
-T {wire estimate} 600 1140 0 0 0.2 0.2 {}
-C {capa.sym} 820 1100 0 0 {name=CW5 m=1 value=10f footprint=1206 device="wire"}
-C {lab_pin.sym} 820 1070 0 1 {name=l141 lab=P2}
-C {lab_pin.sym} 820 1130 0 1 {name=l142 lab=VSS}
-T {wire estimate} 860 1140 0 0 0.2 0.2 {}
-C {capa.sym} 1080 1100 0 0 {name=CW6 m=1 value=10f footprint=1206 device="wire"}
-C {lab_pin.sym} 1080 1070 0 1 {name=l143 lab=P2B}
-C {lab_pin.sym} 1080 1130 0 1 {name=l144 lab=VSS}
-T {wire estimate} 1120 1140 0 0 0.2 0.2 {}
-C {capa.sym} 1340 1100 0 0 {name=CW7 m=1 value=10f footprint=1206 device="wire"}
-C {lab_pin.sym} 1340 1070 0 1 {name=l145 lab=RSTI}
-C {lab_pin.sym} 1340 1130 0 1 {name=l146 lab=VSS}
-T {wire estimate} 1380 1140 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1100 0 0 {name=CW8 m=1 value=10f footprint=1206 device="wire"}
-C {lab_pin.sym} 1600 1070 0 1 {name=l147 lab=RSTIB}
-C {lab_pin.sym} 1600 1130 0 1 {name=l148 lab=VSS}
-T {wire estimate} 1640 1140 0 0 0.2 0.2 {}
+N 2160 -540 2160 -440 {}
+N 2160 -440 2160 -310 {}
+N 2220 -540 2220 -440 {}
+N 2220 -440 2220 -310 {}
+C {lab_pin.sym} 2190 -580 0 1 {name=l33 sig_type=std_logic lab=RSTI}
+C {lab_pin.sym} 2190 -400 0 1 {name=l34 sig_type=std_logic lab=RSTIB}
+T {reset, a whole cycle to clear Cint} 2260 -470 0 0 0.2 0.2 {}
+N 2220 -310 2400 -310 {}
+N 2400 -310 2660 -310 {}
+N 1760 -310 1760 -20 {}
+N 1760 -20 1760 280 {}
+N 1760 280 2660 280 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2000 -40 1 0 {name=S1N L=0.15 W=6 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet3_01v8.sym} 2000 140 3 0 {name=S1P L=0.15 W=12 nf=1 body=VDD mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1760 -20 1970 -20 {}
+N 1970 -20 1970 120 {}
+N 2030 -20 2030 120 {}
+N 2030 -20 2400 -20 {}
+N 2400 -20 2400 -310 {}
+C {lab_pin.sym} 2000 -60 0 1 {name=l35 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 2000 160 0 1 {name=l36 sig_type=std_logic lab=P1B}
+T {phase 1: unity gain,} 2060 50 0 0 0.2 0.2 {}
+T {150 ohm into 22 pF} 2060 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 -130 0 0 {name=CREF model=cap_mim_m3_1 W=8.794 L=8.794 MF=1 spiceprefix=X}
+N 2400 -200 2520 -200 {}
+N 2520 -200 2520 -160 {}
+N 2520 -100 2520 -40 {}
+T {Cref 160 fF} 2560 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 380 3 0 {name=RF0 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 0 380 70 380 {}
+C {lab_pin.sym} 100 400 3 1 {name=l45 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 200 380 3 0 {name=RF1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 130 380 170 380 {}
+C {lab_pin.sym} 200 400 3 1 {name=l46 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 380 3 0 {name=RF2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 230 380 270 380 {}
+C {lab_pin.sym} 300 400 3 1 {name=l47 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 380 3 0 {name=RF3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 330 380 370 380 {}
+C {lab_pin.sym} 400 400 3 1 {name=l48 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 500 380 3 0 {name=RF4 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 430 380 470 380 {}
+C {lab_pin.sym} 500 400 3 1 {name=l49 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 380 3 0 {name=RF5 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 530 380 570 380 {}
+C {lab_pin.sym} 600 400 3 1 {name=l50 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 380 3 0 {name=RF6 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 630 380 670 380 {}
+C {lab_pin.sym} 700 400 3 1 {name=l51 sig_type=std_logic lab=VSS}
+N 730 380 760 380 {}
+N 760 380 760 500 {}
+C {sky130_fd_pr/res_high_po.sym} 700 500 1 0 {name=RF7 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 760 500 730 500 {}
+C {lab_pin.sym} 700 480 1 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 500 1 0 {name=RF8 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 670 500 630 500 {}
+C {lab_pin.sym} 600 480 1 1 {name=l53 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 500 500 1 0 {name=RF9 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 570 500 530 500 {}
+C {lab_pin.sym} 500 480 1 1 {name=l54 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 500 1 0 {name=RF10 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 470 500 430 500 {}
+C {lab_pin.sym} 400 480 1 1 {name=l55 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 500 1 0 {name=RF11 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 370 500 330 500 {}
+C {lab_pin.sym} 300 480 1 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 200 500 1 0 {name=RF12 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 270 500 230 500 {}
+C {lab_pin.sym} 200 480 1 1 {name=l57 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 100 500 1 0 {name=RF13 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 170 500 130 500 {}
+C {lab_pin.sym} 100 480 1 1 {name=l58 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 560 0 0 {name=CF model=cap_mim_m3_1 W=49.85 L=49.85 MF=1 spiceprefix=X}
+N 70 500 20 500 {}
+N 20 500 20 530 {}
+N 20 500 -60 500 {}
+C {lab_pin.sym} -60 500 0 0 {name=l59 sig_type=std_logic lab=VCMF}
+C {lab_pin.sym} 20 590 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {VCM filter: 14 segments of 100 k into 5 pF, tau 7 us} 120 300 0 0 0.2 0.2 {}

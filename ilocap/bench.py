@@ -147,3 +147,45 @@ def check_full_scale(setup: Setup, fixed: float, bits: list[float]) -> None:
     summed = capdac_capacitance(fixed, bits, 2 ** CODE_BITS - 1)
     if abs(full - summed) > 1e-15:
         raise MeasureError(f"code 255 reads {full:g} F, bits sum to {summed:g} F")
+
+
+def subcircuit_lines(netlist: str, cell: str) -> list[list[str]]:
+    """The fields of each instance line inside one subcircuit of a netlist."""
+    lines = []
+    inside = False
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == cell.lower()
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            lines.append([field.lower() for field in fields])
+    return lines
+
+
+def gate_devices(netlist: str, cell: str, gate: str, model: str) -> list[str]:
+    """Instances of a kit MOSFET inside one subcircuit whose gate is on a given net.
+
+    Works on the schematic's netlist and on an extracted one, where a device is split into
+    fingers under names of the extractor's choosing.
+    """
+    found = [fields[0] for fields in subcircuit_lines(netlist, cell)
+             if len(fields) >= 6 and fields[2] == gate.lower()
+             and fields[5].endswith(model.lower())]
+    if not found:
+        raise MeasureError(f"no {model} with its gate on {gate} in {cell}")
+    return found
+
+
+def model_instances(netlist: str, cell: str, model: str) -> list[str]:
+    """Instances inside one subcircuit whose kit model name contains the given text."""
+    found = [fields[0] for fields in subcircuit_lines(netlist, cell)
+             if any(field.startswith("sky130_fd_pr__") and model.lower() in field
+                    for field in fields[1:])]
+    if not found:
+        raise MeasureError(f"no {model} in {cell}")
+    return found

@@ -9,7 +9,7 @@ from ilocap.bench import CODE_BITS, Setup, bias_lines, capdac_bits
 from ilocap.measure import MeasureError, nearest_code
 
 BASELINES = (2.0e-12, 9.0e-12)
-DC_RESISTOR = 1e11
+DC_RESISTOR = 1e9
 
 # clock levels in each phase, as 1 (VDD) or 0
 PHASES = {

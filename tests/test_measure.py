@@ -1,5 +1,6 @@
 import pytest
 
+from ilocap.bench import gate_devices, model_instances
 from ilocap.measure import (MeasureError, capdac_capacitance, interpolate, late_moves, mean,
                             nearest_code, parse_figures, read_wrdata, sample_bits,
                             worst_error)
@@ -129,3 +130,49 @@ def test_worst_error_keeps_sign_in_both_orders():
     assert worst_error([-0.2, 0.9]) == 0.9
     with pytest.raises(MeasureError):
         worst_error([])
+
+
+SCHEMATIC = """.subckt other A B
+XM1 FB SNS TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=10
+.ends
+.subckt int1 VDD SNS
+XMINA FA VCMF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=240 nf=24
+XMINB FB SNS TAIL TAIL sky130_fd_pr__pfet_01v8_lvt L=1 W=240 nf=24
++ ad=1 as=1
+XS1N Y1 P1 SNS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6
+XD1 SNS SNS SNS SNS sky130_fd_pr__nfet_01v8 L=1 W=1
+.ends
+"""
+
+EXTRACTED = """.subckt int1 VDD VSS SNS
+X8 net_n15 SNS well_n22 well_n22 sky130_fd_pr__pfet_01v8_lvt ad=1.45 w=10 l=1
+X10 well_n22 SNS net_n15 well_n22 sky130_fd_pr__pfet_01v8_lvt ad=1.45 w=10 l=1
+X11 well_n22 vcmf net_n16 well_n22 sky130_fd_pr__pfet_01v8_lvt ad=1.45 w=10 l=1
+X12 net_a net_b VSS sky130_fd_pr__res_high_po_0p35 l=100
+C0 SNS VSS 1f
+.ends
+"""
+
+
+def test_gate_devices_schematic_and_extracted():
+    assert gate_devices(SCHEMATIC, "int1", "SNS", "pfet_01v8_lvt") == ["xminb"]
+    assert gate_devices(SCHEMATIC, "int1", "sns", "nfet_01v8") == ["xd1"]
+    assert gate_devices(EXTRACTED, "int1", "SNS", "pfet_01v8_lvt") == ["x8", "x10"]
+    assert gate_devices(EXTRACTED, "int1", "VCMF", "pfet_01v8_lvt") == ["x11"]
+
+
+def test_gate_devices_missing():
+    with pytest.raises(MeasureError):
+        gate_devices(SCHEMATIC, "int2", "SNS", "pfet_01v8_lvt")
+    with pytest.raises(MeasureError):
+        gate_devices(EXTRACTED, "int1", "Y1", "pfet_01v8_lvt")
+    with pytest.raises(MeasureError):
+        gate_devices("", "int1", "SNS", "pfet_01v8_lvt")
+
+
+def test_model_instances():
+    assert model_instances(EXTRACTED, "int1", "res_high_po") == ["x12"]
+    assert model_instances(SCHEMATIC, "int1", "nfet_01v8") == ["xs1n", "xd1"]
+    assert model_instances(EXTRACTED, "int1", "pfet_01v8_lvt") == ["x8", "x10", "x11"]
+    with pytest.raises(MeasureError):
+        model_instances(SCHEMATIC, "int1", "res_high_po")
