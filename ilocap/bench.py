@@ -90,16 +90,19 @@ print {name}
 
 
 def cref(setup: Setup) -> float:
-    """Capacitance from int1's REF port to SNS, with OTA1 biased in phase 1."""
+    """Capacitance from int1's REF port to SNS as the loop integrates it: in phase 2, with SNS
+    at its virtual ground and Y1 held, as OTA1 holds it. Charge that REF couples into Y1's side
+    of Cint is then taken by Y1, as it is in a conversion, and is not counted."""
     deck = setup.preamble("Cref of int1, AC") + bias_lines() + f"""
 xbias vdd 0 ibias vbp vbpc vbn vbnc bias
 xint1 vdd 0 vcm sns ref y1 p1 p1b p2 p2b rsti rstib vbp vbpc vbn vbnc int1
 vsns sns 0 dc {{vcm}} ac 0
+vy1 y1 0 dc {{vcm}} ac 0
 vref ref 0 dc 0 ac 1
-vp1 p1 0 {{vdd}}
-vp1b p1b 0 0
-vp2 p2 0 0
-vp2b p2b 0 {{vdd}}
+vp1 p1 0 0
+vp1b p1b 0 {{vdd}}
+vp2 p2 0 {{vdd}}
+vp2b p2b 0 0
 vrsti rsti 0 0
 vrstib rstib 0 {{vdd}}
 """ + capacitance_run("cref_f", "vsns")
