@@ -63,7 +63,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 820 -230 820 -300 {}
 C {lab_pin.sym} 780 -200 0 0 {name=l3 sig_type=std_logic lab=IBIAS}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 200 0 0 {name=MDNC L=3 W=1 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 800 200 0 0 {name=MDNC L=2.5 W=1 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -77,15 +77,15 @@ N 820 40 900 40 {}
 N 900 40 900 70 {}
 N 900 130 900 300 {}
 N 820 -40 980 -40 {}
-T {L 3 puts int1's folding nodes} 840 230 0 0 0.2 0.2 {}
-T {about 80 mV past the sinks' VDSAT} 840 250 0 0 0.2 0.2 {}
+T {L 2.5 sets int1's folding nodes} 840 230 0 0 0.2 0.2 {}
+T {for Y1's lower swing when hot} 840 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1100 200 0 0 {name=MLEGPC L=1 W=1 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1080 200 0 0 {name=l4 sig_type=std_logic lab=VBN}
 N 1120 230 1120 300 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1100 -200 0 0 {name=MDPC L=2.2 W=2 nf=1 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1100 -200 0 0 {name=MDPC L=1.5 W=2 nf=1 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -99,7 +99,7 @@ N 1200 -130 1200 -300 {}
 N 1120 -40 1200 -40 {}
 N 1200 -40 1200 -70 {}
 N 1120 40 1280 40 {}
-T {sets the LVT mirrors} 1140 -280 0 0 0.2 0.2 {}
-T {0.3 to 0.4 V past VDSAT} 1140 -260 0 0 0.2 0.2 {}
+T {L 1.5 lifts VBPC for} 1140 -280 0 0 0.2 0.2 {}
+T {Y1's upper swing at low supply} 1140 -260 0 0 0.2 0.2 {}
 T {10 uA out of the diode} 1140 240 0 0 0.2 0.2 {}
 T {0.45 pF decoupling on each line} 600 -100 0 0 0.2 0.2 {}
