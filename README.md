@@ -2,8 +2,8 @@
 
 Ilocap is a capacitance-to-digital converter IP for SKY130 at 1.8 V. It reads a capacitive
 pressure sensor with a 2 to 9 pF baseline and is specified to resolve 50 aF rms in a 256-cycle
-conversion. The converter is a second-order switched-capacitor incremental sigma-delta modulator with charge
-balancing. A zoom-in CapDAC on the first integrator's virtual ground is driven in antiphase to
+conversion. The converter is a second-order switched-capacitor incremental sigma-delta
+modulator with charge balancing. A zoom-in CapDAC on the first integrator's virtual ground is driven in antiphase to
 the sensor, so only CX minus CZ reaches the 160 fF reference capacitor Cref. One driver swings
 the sensor, the CapDAC and Cref between the same rails, so the supply cancels from the result
 x = (CX - CZ) / Cref. At start-up a successive search in SystemVerilog finds the CapDAC code that
@@ -60,6 +60,23 @@ The start-up search (`rtl/ilocap_cal.sv`) sets each CapDAC bit from the MSB, res
 integrators for one cycle and counts d_0 to d_15 in two cascaded counters. It keeps the bit when
 the weighted count shows CX - CZ above minus half an LSB, so the final code is the nearest one.
 After 136 cycles it raises DONE, and RANGE when the code ends at 0 or 255.
+
+## Layout of int1
+
+![int1 layout](doc/int1_layout.png)
+
+int1 (OTA1, Cint, Cref, the phase switches and the VCM filter) is drawn by `layout/int1.tcl`,
+a Magic script that places the kit's device generators from a table of the schematic's
+devices and draws every wire itself. The input pair is a two-row common centroid with dummies
+in its own n-well tied to TAIL. The sinks, cascodes and mirror are interdigitated, and each
+group has its own guard ring. Cint and the filter capacitor are 2 x 2 arrays of MIM squares,
+because the kit's generator stops at 30 um a side. VCMF keeps a label so that the benches can
+probe it.
+
+`signoff/int1.toml` checks the drawn cell on its own: DRC in the kit's KLayout deck and in
+Magic's full rules, LVS against `cells/int1.sch`, extraction (capacitance only) and OTA1's loop
+on the extracted netlist at the three corners. `signoff/ilocap.toml` simulates the same
+extracted netlist in every bench of the whole circuit.
 
 ## Pins
 
