@@ -1,5 +1,6 @@
 """Runs each block's shortest bench at the crossings in benches/crossings.toml and writes
-doc/crossings.rst from the figures that signoff judged."""
+doc/crossings.rst from the figures that signoff judged. With --table it only writes the table
+again from the last runs."""
 
 import csv
 import subprocess
@@ -10,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 CORNERS = ["ss_hot_low", "ff_hot_low", "ff_cold_high", "ss_cold_rc_low", "ff_hot_rc_high"]
 BENCHES = ["loop1", "loop1_phase1", "loop2", "capdac", "quant", "noise", "step"]
+# Its four conversions at each clock would all start together at every crossing and overrun
+# signoff's time limit, so the step bench takes one crossing at a time.
+ONE_AT_A_TIME = {"step"}
 CORNER_TEXT = {
     "ss_hot_low": "ss, 70 C, 1.62 V, res and cap high",
     "ff_hot_low": "ff, 70 C, 1.62 V, res and cap low",
@@ -19,57 +23,81 @@ CORNER_TEXT = {
 }
 
 
-def run(bench: str) -> list[dict[str, str]]:
-    """One bench at every crossing; a bench that does not run gives a row that says so."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS)]
+def folder(bench: str, corners: list[str]) -> Path:
+    return ROOT / "build" / "crossings" / f"{bench}_{'_'.join(corners)}"
+
+
+def run(bench: str, corners: list[str]) -> None:
+    """One bench at the given crossings, into its own folder."""
+    out = folder(bench, corners)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = ROOT / "build" / "crossings" / f"{bench}.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-    log.write_text(result.stdout + result.stderr)
-    values = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / "values.csv"
-    rows = list(csv.DictReader(values.open())) if values.is_file() else []
-    for row in rows:
-        row["bench"] = bench
-    seen = {row["where"] for row in rows}
-    for corner in CORNERS:
-        if corner not in seen:
-            rows.append({"row": "-", "where": corner, "value": "no figure", "unit": "",
-                         "bench": bench, "netlist": f"see build/crossings/{bench}.log"})
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(result.stdout + result.stderr)
+
+
+def groups(bench: str) -> list[list[str]]:
+    return [[corner] for corner in CORNERS] if bench in ONE_AT_A_TIME else [CORNERS]
+
+
+def collect(bench: str) -> list[dict[str, str]]:
+    """The figures of a bench's last runs; a crossing with none gives a row that says so."""
+    rows = []
+    for corners in groups(bench):
+        values = folder(bench, corners) / "spec" / "values.csv"
+        found = list(csv.DictReader(values.open())) if values.is_file() else []
+        for row in found:
+            row["bench"] = bench
+        seen = {row["where"].split()[0] for row in found}
+        for corner in corners:
+            if corner not in seen:
+                found.append({"row": "-", "where": corner, "value": "no figure", "unit": "",
+                              "bench": bench,
+                              "log": f"build/crossings/{bench}_{'_'.join(corners)}/sim.log"})
+        rows += found
     return rows
 
 
-def status(row: dict[str, str], limits: dict[str, tuple[float | None, float | None]]) -> str:
+def status(row: dict[str, str], limits: dict[str, tuple[float | None, float | None, bool]]) -> str:
     try:
         value = float(row["value"])
     except ValueError:
         return "failed to run"
-    low, high = limits.get(row["row"], (None, None))
+    low, high, stretch = limits.get(row["row"], (None, None, False))
     if low is not None and value < low or high is not None and value > high:
-        return "missed"
+        return "missed (stretch row)" if stretch else "missed"
     return "met"
 
 
-def limits_of() -> dict[str, tuple[float | None, float | None]]:
+def limits_of() -> dict[str, tuple[float | None, float | None, bool]]:
     import tomllib
     found = {}
     for path in ("signoff/ilocap.limits.toml", "signoff/ilocap.toml"):
         for spec in tomllib.loads((ROOT / path).read_text()).get("spec", []):
-            found[spec["name"]] = (spec.get("min"), spec.get("max"))
+            found[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("stretch", False))
     return found
 
 
 def main() -> None:
-    benches = sys.argv[1:] or BENCHES
+    arguments = sys.argv[1:]
+    table_only = "--table" in arguments
+    benches = [name for name in arguments if name != "--table"] or BENCHES
+    if not table_only:
+        for bench in benches:
+            for corners in groups(bench):
+                run(bench, corners)
     limits = limits_of()
-    rows = [row for bench in benches for row in run(bench)]
+    rows = [row for bench in BENCHES for row in collect(bench)]
     lines = [
         "Crossings",
         "=========",
         "",
         "Written by ``benches/crossings.py`` (``make crossings``) from the figures of",
-        "``signoff sim benches/crossings.toml BENCH --corner ...``, one run of each bench at the",
-        "crossings of the supply, temperature and passive ranges that the three sign-off corners",
-        "do not reach. Netlist says what was simulated.",
+        "``signoff sim benches/crossings.toml BENCH --corner ...``, one run of each block's",
+        "shortest bench at the crossings of the supply, temperature and passive ranges that the",
+        "three sign-off corners do not reach. int1 is simulated from its extracted layout and",
+        "every other cell from its schematic. The step bench stands for clkgen and the driver.",
+        "A figure marked missed is listed in ``signoff/pending``.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -78,17 +106,19 @@ def main() -> None:
         "     - Row",
         "     - Crossing",
         "     - Figure",
-        "     - Netlist",
         "     - Status",
     ]
     for row in rows:
+        where = row["where"].split()
+        condition = CORNER_TEXT.get(where[0], where[0])
+        if len(where) > 1:
+            condition += ", " + " ".join(where[1:])
         lines += [
             f"   * - {row['bench']}",
             f"     - {row['row']}",
-            f"     - {CORNER_TEXT.get(row['where'], row['where'])}",
+            f"     - {condition}",
             f"     - {row['value']} {row['unit']}".rstrip(),
-            f"     - {row['netlist']}",
-            f"     - {status(row, limits)}",
+            f"     - {status(row, limits)}" + (f" ({row['log']})" if "log" in row else ""),
         ]
     (ROOT / "doc" / "crossings.rst").write_text("\n".join(lines) + "\n")
     missed = [row for row in rows if status(row, limits) != "met"]

@@ -13,9 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilocap.bench import Setup, run_ngspice  # noqa: E402
 from ilocap.loops import check_span, codes, ota1_deck, parse_points, safe_name, worst  # noqa: E402
 
-# Y1 at the end of phase 2, from VCMF, as a share of VDD. The step bench's conversions at both
-# baselines ended phase 2 within -0.069 to +0.069 VDD at tt and -0.073 to +0.095 VDD at ss_cold
-# (y1_low_v and y1_high_v); the span adds about 50 mV at 1.62 V.
+# Y1 at the end of phase 2, from VCMF, as a share of VDD. In CI's step runs at both baselines
+# (y1_low_v, y1_high_v) it stayed within -0.068 to +0.069 VDD at tt and -0.101 to +0.094 VDD at
+# ss_cold; the span adds about 50 mV at 1.62 V.
 SPAN = (-0.13, 0.125)
 LEVELS = 7
 

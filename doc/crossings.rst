@@ -2,9 +2,11 @@ Crossings
 =========
 
 Written by ``benches/crossings.py`` (``make crossings``) from the figures of
-``signoff sim benches/crossings.toml BENCH --corner ...``, one run of each bench at the
-crossings of the supply, temperature and passive ranges that the three sign-off corners
-do not reach. Netlist says what was simulated.
+``signoff sim benches/crossings.toml BENCH --corner ...``, one run of each block's
+shortest bench at the crossings of the supply, temperature and passive ranges that the
+three sign-off corners do not reach. int1 is simulated from its extracted layout and
+every other cell from its schematic. The step bench stands for clkgen and the driver.
+A figure marked missed is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -13,305 +15,254 @@ do not reach. Netlist says what was simulated.
      - Row
      - Crossing
      - Figure
-     - Netlist
      - Status
    * - loop1
      - ota1_gain
      - ss, 70 C, 1.62 V, res and cap high
      - 68.2327 dB
-     - schematic
      - missed
    * - loop1
      - ota1_gain
      - ff, 70 C, 1.62 V, res and cap low
      - 70.7856 dB
-     - schematic
      - met
    * - loop1
      - ota1_gain
      - ff, 0 C, 1.98 V, res and cap low
      - 76.5321 dB
-     - schematic
      - met
    * - loop1
      - ota1_gain
      - ss, 0 C, 1.62 V, res and cap low
      - 74.6564 dB
-     - schematic
      - met
    * - loop1
      - ota1_gain
      - ff, 70 C, 1.98 V, res and cap high
      - 72.9405 dB
-     - schematic
      - met
    * - loop1
      - ota1_pm
      - ss, 70 C, 1.62 V, res and cap high
      - 82.0448 deg
-     - schematic
      - met
    * - loop1
      - ota1_pm
      - ff, 70 C, 1.62 V, res and cap low
      - 78.9969 deg
-     - schematic
      - met
    * - loop1
      - ota1_pm
      - ff, 0 C, 1.98 V, res and cap low
      - 80.7079 deg
-     - schematic
      - met
    * - loop1
      - ota1_pm
      - ss, 0 C, 1.62 V, res and cap low
      - 72.7533 deg
-     - schematic
      - met
    * - loop1
      - ota1_pm
      - ff, 70 C, 1.98 V, res and cap high
      - 81.4298 deg
-     - schematic
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ss, 70 C, 1.62 V, res and cap high
      - 82.0951 deg
-     - schematic
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ff, 70 C, 1.62 V, res and cap low
      - 76.306 deg
-     - schematic
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ff, 0 C, 1.98 V, res and cap low
      - 77.8405 deg
-     - schematic
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ss, 0 C, 1.62 V, res and cap low
      - 77.7652 deg
-     - schematic
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ff, 70 C, 1.98 V, res and cap high
      - 78.6847 deg
-     - schematic
      - met
    * - loop2
      - ota2_pm
      - ss, 70 C, 1.62 V, res and cap high
      - 79.4737 deg
-     - schematic
      - met
    * - loop2
      - ota2_pm
      - ff, 70 C, 1.62 V, res and cap low
      - 71.8152 deg
-     - schematic
      - met
    * - loop2
      - ota2_pm
      - ff, 0 C, 1.98 V, res and cap low
      - 72.7603 deg
-     - schematic
      - met
    * - loop2
      - ota2_pm
      - ss, 0 C, 1.62 V, res and cap low
      - 74.7711 deg
-     - schematic
      - met
    * - loop2
      - ota2_pm
      - ff, 70 C, 1.98 V, res and cap high
      - 73.1966 deg
-     - schematic
      - met
    * - capdac
      - capdac_steps
      - ss, 70 C, 1.62 V, res and cap high
      - 1.0000247818
-     - schematic
      - met
    * - capdac
      - capdac_steps
      - ff, 70 C, 1.62 V, res and cap low
      - 1.0000084359
-     - schematic
      - met
    * - capdac
      - capdac_steps
      - ff, 0 C, 1.98 V, res and cap low
      - 1.0000039933
-     - schematic
      - met
    * - capdac
      - capdac_steps
      - ss, 0 C, 1.62 V, res and cap low
      - 1.000015457
-     - schematic
      - met
    * - capdac
      - capdac_steps
      - ff, 70 C, 1.98 V, res and cap high
      - 1.000008826
-     - schematic
      - met
    * - quant
      - quant_resolve
      - ss, 70 C, 1.62 V, res and cap high
      - 11.941 ns
-     - schematic
      - met
    * - quant
      - quant_resolve
      - ff, 70 C, 1.62 V, res and cap low
      - 7.386 ns
-     - schematic
      - met
    * - quant
      - quant_resolve
      - ff, 0 C, 1.98 V, res and cap low
      - 4.874 ns
-     - schematic
      - met
    * - quant
      - quant_resolve
      - ss, 0 C, 1.62 V, res and cap low
      - 15.145 ns
-     - schematic
      - met
    * - quant
      - quant_resolve
      - ff, 70 C, 1.98 V, res and cap high
      - 5.483 ns
-     - schematic
      - met
    * - quant
      - quant_late_moves
      - ss, 70 C, 1.62 V, res and cap high
      - 0.0
-     - schematic
      - met
    * - quant
      - quant_late_moves
      - ff, 70 C, 1.62 V, res and cap low
      - 0.0
-     - schematic
      - met
    * - quant
      - quant_late_moves
      - ff, 0 C, 1.98 V, res and cap low
      - 0.0
-     - schematic
      - met
    * - quant
      - quant_late_moves
      - ss, 0 C, 1.62 V, res and cap low
      - 0.0
-     - schematic
      - met
    * - quant
      - quant_late_moves
      - ff, 70 C, 1.98 V, res and cap high
      - 0.0
-     - schematic
      - met
    * - quant
      - quant_wrong_bits
      - ss, 70 C, 1.62 V, res and cap high
      - 0.0
-     - schematic
      - met
    * - quant
      - quant_wrong_bits
      - ff, 70 C, 1.62 V, res and cap low
      - 0.0
-     - schematic
      - met
    * - quant
      - quant_wrong_bits
      - ff, 0 C, 1.98 V, res and cap low
      - 0.0
-     - schematic
      - met
    * - quant
      - quant_wrong_bits
      - ss, 0 C, 1.62 V, res and cap low
      - 0.0
-     - schematic
      - met
    * - quant
      - quant_wrong_bits
      - ff, 70 C, 1.98 V, res and cap high
      - 0.0
-     - schematic
      - met
    * - noise
      - noise_bench
      - ss, 70 C, 1.62 V, res and cap high
      - 37.95 aF
-     - schematic
      - met
    * - noise
      - noise_bench
      - ff, 70 C, 1.62 V, res and cap low
      - 38.8 aF
-     - schematic
      - met
    * - noise
      - noise_bench
      - ff, 0 C, 1.98 V, res and cap low
      - 27.42 aF
-     - schematic
      - met
    * - noise
      - noise_bench
      - ss, 0 C, 1.62 V, res and cap low
      - 33.22 aF
-     - schematic
      - met
    * - noise
      - noise_bench
      - ff, 70 C, 1.98 V, res and cap high
      - 30.72 aF
-     - schematic
      - met
    * - step
      - -
      - ss, 70 C, 1.62 V, res and cap high
      - no figure
-     - see build/crossings/step.log
-     - failed to run
+     - failed to run (build/crossings/step_ss_hot_low/sim.log)
    * - step
      - -
      - ff, 70 C, 1.62 V, res and cap low
      - no figure
-     - see build/crossings/step.log
-     - failed to run
+     - failed to run (build/crossings/step_ff_hot_low/sim.log)
    * - step
      - -
      - ff, 0 C, 1.98 V, res and cap low
      - no figure
-     - see build/crossings/step.log
-     - failed to run
+     - failed to run (build/crossings/step_ff_cold_high/sim.log)
    * - step
      - -
      - ss, 0 C, 1.62 V, res and cap low
      - no figure
-     - see build/crossings/step.log
-     - failed to run
+     - failed to run (build/crossings/step_ss_cold_rc_low/sim.log)
    * - step
      - -
      - ff, 70 C, 1.98 V, res and cap high
      - no figure
-     - see build/crossings/step.log
-     - failed to run
+     - failed to run (build/crossings/step_ff_hot_rc_high/sim.log)

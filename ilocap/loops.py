@@ -82,6 +82,17 @@ end
 """
 
 
+def margin_lines(phase: int) -> str:
+    """Crossover of tmag and the margin there, preset so that a failed measure cannot pass,
+    echoed as one 'point' line with level_v and gain_db."""
+    return f"""let fc = -1
+let phc = -1000
+meas ac fc when tmag=0 fall=last
+meas ac phc find tph at=fc
+let pm = 180 + phc
+echo "point {phase} $level_v $&gain_db $&pm $&fc\""""
+
+
 def ota1_measure(phase: int) -> str:
     """Gain v(Y1) / (v(VCMF) - v(SNS)) at 1 Hz and the margin of T = v(SNS) / (v(VCMF) - v(SNS))."""
     return f"""  let level_v = v(y1) - v(xint1.vcmf)
@@ -92,12 +103,7 @@ def ota1_measure(phase: int) -> str:
   let tph = 180 / pi * cph(v(sns) / verr)
   let gain = db(v(y1) / verr)
   let gain_db = gain[0]
-  let fc = -1
-  let phc = -1000
-  meas ac fc when tmag=0 fall=last
-  meas ac phc find tph at=fc
-  let pm = 180 + phc
-  echo "point {phase} $level_v $&gain_db $&pm $&fc"
+{margin_lines(phase)}
   destroy all"""
 
 
@@ -216,12 +222,7 @@ let tmag = db(tloop)
 let tph = 180 / pi * cph(tloop)
 let amag = db(aota)
 let gain_db = amag[0]
-let fc = -1
-let phc = -1000
-meas ac fc when tmag=0 fall=last
-meas ac phc find tph at=fc
-let pm = 180 + phc
-echo "point {phase} $level_v $&gain_db $&pm $&fc"
+{margin_lines(phase)}
 .endc
 .end
 """

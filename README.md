@@ -3,10 +3,10 @@
 Ilocap is a capacitance-to-digital converter IP for SKY130 at 1.8 V. It reads a capacitive
 pressure sensor with a 2 to 9 pF baseline and is specified to resolve 50 aF rms in a 256-cycle
 conversion. The converter is a second-order switched-capacitor incremental sigma-delta
-modulator with charge balancing. A zoom-in CapDAC on the first integrator's virtual ground is driven in antiphase to
-the sensor, so only CX minus CZ reaches the 160 fF reference capacitor Cref. One driver swings
-the sensor, the CapDAC and Cref between the same rails, so the supply cancels from the result
-x = (CX - CZ) / Cref. At start-up a successive search in SystemVerilog finds the CapDAC code that
+modulator with charge balancing. A zoom-in CapDAC on the first integrator's virtual ground is
+driven in antiphase to the sensor, so only CX minus CZ reaches the 160 fF reference capacitor
+Cref. One driver swings the sensor, the CapDAC and Cref between the same rails, so the supply
+cancels from the result x = (CX - CZ) / Cref. At start-up a successive search in SystemVerilog finds the CapDAC code that
 cancels the baseline.
 
 ```
@@ -20,7 +20,49 @@ cancels the baseline.
              bias: mirror of IBIAS                                   ilocap_cal (logic): CODE, INT_RST, DONE, RANGE
 ```
 
-RESULTS_SECTION
+## Results
+
+The figures below come from `make test` run by `.ci/run` on a clean clone of commit ecd0c2b,
+at the corner of each column. In those runs int1 is its extracted layout (capacitance only) and
+every other cell its schematic, with junction areas and estimated wire loads. The schematic
+lines of the rows that the specification holds on an extracted core come from
+`signoff sim signoff/ilocap.toml step --corner tt,ss_cold,ff_hot --schematic` and the same for
+loop1, run on commit 973666a, which has the same circuits.
+
+| Row | Limit | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| step, worse of 2 and 9 pF | within 1% | extracted int1 | +0.09% | +0.54% | +0.19% |
+| | | schematic | +0.11% | +0.48% | -0.09% |
+| step_2mhz (stretch) | within 1% | extracted int1 | -0.08% | +0.91% | not measured (BS moved late, see pending) |
+| ota1_gain, lowest over Y1's span | at least 70 dB | extracted int1 | 74.9 dB | 73.6 dB | 75.2 dB |
+| | | schematic | 75.6 dB | 74.7 dB | 75.8 dB |
+| ota1_pm, phase-2 loop, worst baseline | at least 55 deg | extracted int1 | 81.9 deg | 76.0 deg | 79.2 deg |
+| | | schematic | 82.9 deg | 78.3 deg | 79.8 deg |
+| ota1_pm_phase1, unity-gain loop | at least 55 deg | extracted int1 | 80.2 deg | 80.9 deg | 76.0 deg |
+| ota2_pm, both loop states | at least 55 deg | extracted int1 | 76.6 deg | 77.6 deg | 69.8 deg |
+| residual at 2.0 pF | within 40 fF | extracted int1 | +3.1 fF | +18.6 fF | -14.3 fF |
+| residual at 9.0 pF | within 40 fF | extracted int1 | +13.9 fF | -2.6 fF | -1.6 fF |
+| residual_mismatch, 4 samples at 2.0 and 9.0 pF | within 40 fF | extracted int1 | +2.7 to +15.0 fF | | |
+| idd, supply current | at most 360 uA | extracted int1 | 260.8 uA | | |
+| noise_bench, per 256-cycle conversion, estimate from .noise | at most 50 aF | extracted int1 | 31.5 aF | 32.7 aF | 31.6 aF |
+| quant_resolve, 1 mV down to zero | at most 20 ns | schematic | 7.4 ns | 13.8 ns | 5.5 ns |
+| quant_late_moves and quant_wrong_bits | 0 | schematic | 0 | 0 | 0 |
+| capdac_steps, largest over smallest code step | at most 1.1 | schematic | 1.00001 | 1.00003 | 1.00000 |
+| int1_ota_gain, int1 alone (`signoff/int1.toml`) | at least 70 dB | extracted int1 | 77.0 dB | 76.0 dB | 77.2 dB |
+| int1_ota_pm, int1 alone | at least 55 deg | extracted int1 | 85.6 deg | 73.3 deg | 85.3 deg |
+
+The step is the worse of two pairs of 100-cycle conversions, 2.00 to 2.04 pF and 9.00 to
+9.04 pF, each at the code nearest its lower baseline. OTA1's gain is its lowest over Y1 from
+0.13 VDD below to 0.125 VDD above VCMF, both baselines with their codes, with int2 and the latch
+as its load. The noise is a static-phase estimate from .noise, since ngspice has no periodic
+noise analysis. Rows quant_*, noise_bench, capdac_steps and ota1_pm_phase1 are the project's
+own. `signoff/int1.toml` also passed DRC (the kit's KLayout deck and Magic's full rules, zero
+errors) and LVS on the drawn int1, 43,428 um2 (233.9 by 185.7 um). Both planted faults, one in
+the bias cell and one in int1's layout script, were caught.
+
+The model rows (noise, INL, residual over 2 to 9 pF, agreement), the logic and flow rows and
+the datasheet are not built yet. `signoff/pending` lists them with every other open item, and
+`doc/crossings.rst` has each block's figures at the crossings of the ranges.
 
 ## Use
 
@@ -106,4 +148,19 @@ extracted netlist in every bench of the whole circuit.
 | `tests/` | tests of the measurements, and the planted faults under `tests/faults/` |
 | `doc/` | design review, crossings, notes on design failures and int1's layout picture |
 
-SIMTIME_SECTION
+## Simulation time
+
+The plan allows one thread 2 minutes for a 100-cycle conversion and 4 minutes for the search.
+Both are over. The figures are ngspice's own analysis time at tt for the 9.00 pF conversion and
+the 9.00 pF search, rerun from the decks of CI's run (with int1's schematic netlist in place of
+the extracted one for the schematic column), four runs sharing the 8 cores. During the
+extracted search's last three minutes eight more runs started.
+
+| Run | int1 extracted | int1 schematic | Budget |
+|---|---|---|---|
+| step, one 100-cycle conversion | 183 s | 139 s | 120 s |
+| calib, one 136-cycle search | 589 s | 420 s | 240 s |
+
+In CI's run, where up to 14 runs shared the 8 cores, a conversion took 397 to 552 s and a search
+600 to 1,544 s, and `.ci/run` took 46 minutes. The seven cells hold 324 transistors, 136 of
+them in clkgen.

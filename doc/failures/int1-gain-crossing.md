@@ -15,6 +15,6 @@ corners and the five crossings:
 | VBNC diode L 2.5, VBPC diode L 2.2 to 1.5 | 68.2 dB | 70.8 dB | 73.6 dB |
 
 The last is kept. At ss, 70 C, 1.62 V the gain is still short at the lower end of the span,
-which lies about 90 mV beyond the lowest level that a conversion reached at ss_cold. The case
-is listed in signoff/pending with its figure. Widening the swing further needs more headroom
+which lies about 50 mV beyond the lowest level that a conversion reached at ss_cold (0.164 V
+below VCMF in CI's step run). The case is listed in signoff/pending with its figure. Widening the swing further needs more headroom
 in OTA1's output branch, or a larger Cint and the int2 and layout changes that come with it.

@@ -8,3 +8,6 @@ Cint went from 2 to 4 pF, which halves the swing (int2's sampling and summing ca
 with it, so the loop's coefficients are unchanged), and the VBNC diode went to L=3, which puts
 the folding nodes at 0.38 V at ss_cold. OTA1's gain is now at least 71.7 dB for Y1 within
 0.15 VDD of VCMF at all three corners.
+
+The crossing runs later moved the VBNC diode to L=2.5 and the VBPC diode to L=1.5
+(int1-gain-crossing.md).
