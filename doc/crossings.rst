@@ -242,27 +242,102 @@ A figure marked missed is listed in ``signoff/pending``.
      - 30.72 aF
      - met
    * - step
-     - -
+     - step_tt
      - ss, 70 C, 1.62 V, res and cap high
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low/sim.log)
+     - 0.1614 %
+     - met
    * - step
-     - -
+     - step
+     - ss, 70 C, 1.62 V, res and cap high
+     - 0.1614 %
+     - met
+   * - step
+     - step_2mhz
+     - ss, 70 C, 1.62 V, res and cap high, fclk=2000000.0
+     - 0.3497 %
+     - met
+   * - step
+     - idd
+     - ss, 70 C, 1.62 V, res and cap high
+     - 253.67 uA
+     - met
+   * - step
+     - step_tt
      - ff, 70 C, 1.62 V, res and cap low
-     - no figure
-     - failed to run (build/crossings/step_ff_hot_low/sim.log)
+     - -0.1065 %
+     - met
    * - step
-     - -
+     - step
+     - ff, 70 C, 1.62 V, res and cap low
+     - -0.1065 %
+     - met
+   * - step
+     - step_2mhz
+     - ff, 70 C, 1.62 V, res and cap low, fclk=2000000.0
+     - -0.3981 %
+     - met
+   * - step
+     - idd
+     - ff, 70 C, 1.62 V, res and cap low
+     - 253.27 uA
+     - met
+   * - step
+     - step_tt
      - ff, 0 C, 1.98 V, res and cap low
-     - no figure
-     - failed to run (build/crossings/step_ff_cold_high/sim.log)
+     - 0.3307 %
+     - met
    * - step
-     - -
+     - step
+     - ff, 0 C, 1.98 V, res and cap low
+     - 0.3307 %
+     - met
+   * - step
+     - step_2mhz
+     - ff, 0 C, 1.98 V, res and cap low, fclk=2000000.0
+     - -0.1068 %
+     - met
+   * - step
+     - idd
+     - ff, 0 C, 1.98 V, res and cap low
+     - 267.61 uA
+     - met
+   * - step
+     - step_tt
      - ss, 0 C, 1.62 V, res and cap low
-     - no figure
-     - failed to run (build/crossings/step_ss_cold_rc_low/sim.log)
+     - 0.3306 %
+     - met
    * - step
-     - -
+     - step
+     - ss, 0 C, 1.62 V, res and cap low
+     - 0.3306 %
+     - met
+   * - step
+     - step_2mhz
+     - ss, 0 C, 1.62 V, res and cap low, fclk=2000000.0
+     - 1.0597 %
+     - missed (stretch row)
+   * - step
+     - idd
+     - ss, 0 C, 1.62 V, res and cap low
+     - 253.4 uA
+     - met
+   * - step
+     - step_tt
      - ff, 70 C, 1.98 V, res and cap high
-     - no figure
-     - failed to run (build/crossings/step_ff_hot_rc_high/sim.log)
+     - -0.215 %
+     - met
+   * - step
+     - step
+     - ff, 70 C, 1.98 V, res and cap high
+     - -0.215 %
+     - met
+   * - step
+     - step_2mhz
+     - ff, 70 C, 1.98 V, res and cap high, fclk=2000000.0
+     - -7.3694 %
+     - missed (stretch row)
+   * - step
+     - idd
+     - ff, 70 C, 1.98 V, res and cap high
+     - 268.45 uA
+     - met
