@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := int1 int2 quant capdac clkgen driver bias
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist rtl convert crossings test clean
+.PHONY: all netlist rtl convert crossings powerup test clean
 
 all: netlist rtl layout
 
@@ -37,6 +37,10 @@ convert: netlist
 crossings: netlist
 	$(PYTHON) benches/crossings.py
 
+# the start-up search after a power-up ramp against a settled start, outside CI
+powerup: netlist layout
+	$(PYTHON) benches/powerup.py --record
+
 # the check that CI runs: the tests, then signoff run on every configuration in signoff/
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -61,3 +65,33 @@ build/layout/int1.gds: layout/int1.tcl layout/draw.tcl
 doc/int1_layout.png: build/layout/int1.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ \
 	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+
+# the datasheet's table and plots from the last whole sign-off run, for example
+# make datasheet RUN='``.ci/run`` on a clean clone of commit 1a2b3c4'
+# RUN reaches the script through the environment, so its quotes and backticks stay as typed.
+.PHONY: datasheet
+datasheet: export DATASHEET_RUN = $(RUN)
+datasheet:
+	@test -n "$$DATASHEET_RUN" || { echo "name the run: make datasheet RUN='...'" >&2; exit 1; }
+	$(PYTHON) doc/datasheet.py build/signoff/ilocap "$$DATASHEET_RUN"
+
+# the start-up logic: its Icarus benches, and the stock OpenROAD flow timed at slow and fast
+.PHONY: logic flow
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) benches/flow.py
+
+# the real-number model: its parameters at typical for the logic's testbench, and the sweeps
+# too long for CI, recorded in doc/model_sweeps.rst
+MODEL_TT := build/model/spec/model/tt/model.params
+
+.PHONY: model-typical model-sweeps
+model-typical: netlist layout
+	signoff sim signoff/ilocap.toml model --corner tt --samples 0 --out build/model
+	$(PYTHON) model/typical_params.py $(MODEL_TT) tests/cases/model_typical.params
+
+model-sweeps: netlist layout
+	signoff sim signoff/ilocap.toml model --corner tt --samples 0 --out build/model
+	$(PYTHON) benches/model_sweeps.py $(MODEL_TT) build/model/sweeps doc/model_sweeps.rst

@@ -1,95 +1,25 @@
 """Start-up search at one baseline: ilocap_cal in d_cosim drives the transistors."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilocap.bench import CODE_BITS, ROOT, Setup, bias_lines, capdac_at, run_ngspice  # noqa: E402
-from ilocap.conversion import BS_VALID, PINS, clock_lines, cpu_seconds, sensor_lines  # noqa: E402
-from ilocap.measure import interpolate, late_moves, parse_figures, read_wrdata  # noqa: E402
-
-SEARCH_CYCLES = 136
-CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
-def search_deck(setup: Setup, cx: float) -> str:
-    period = 1 / setup.fclk
-    start = 2 * period + 0.1 * period
-    stop = (SEARCH_CYCLES + 6) * period
-    code_nodes = " ".join(f"logic_code{bit}" for bit in reversed(range(CODE_BITS)))
-    analog_nodes = " ".join(f"cal_code{bit}" for bit in reversed(range(CODE_BITS)))
-    buffers = "".join(f"xbuf{bit} cal_code{bit} 0 0 vdd vdd code{bit} sky130_fd_sc_hd__buf_2\n"
-                      for bit in range(CODE_BITS))
-    measures = "".join(f"meas tran code{bit} find v(code{bit}) at={stop - period / 4:.6e}\n"
-                       for bit in range(CODE_BITS))
-    cells = os.path.expandvars(CELLS)
-    return setup.preamble(f"Start-up search at CX {cx:g} F") + f".include {cells}\n" \
-        + bias_lines() + clock_lines(period) + sensor_lines(cx) + f"""
-xdut {PINS} ilocap
-
-* the search logic, RST_N released after one cycle and START after two
-vrstn rstn_source 0 pwl(0 0 {1.5 * period:.6e} 0 {1.5 * period + 2e-9:.6e} {{vdd}})
-vstart start_source 0 pwl(0 0 {start:.6e} 0 {start + 2e-9:.6e} {{vdd}})
-* one threshold: an unknown band between two levels makes Verilog see two negedges per fall
-.model to_logic adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}})
-.model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise=0.5n t_fall=0.5n)
-.model search d_cosim simulation="ivlng" sim_args=["cal.vvp"]
-ain [clk rstn_source start_source bs] [logic_clk logic_rstn logic_start logic_bs] to_logic
-acal [logic_clk logic_rstn logic_start logic_bs] [{code_nodes} logic_int_rst logic_done logic_range] search
-aout [{code_nodes} logic_int_rst logic_done logic_range] [{analog_nodes} cal_int_rst done range] to_analog
-
-* the logic reaches the pins through the kit's standard-cell buffers
-{buffers}xbufrst cal_int_rst 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
-
-.save v(bs) v(rst) v(done) v(range) {" ".join(f"v(code{bit})" for bit in range(CODE_BITS))}
-.tran 1n {stop:.6e} 0 5n
-.control
-set num_threads=1
-run
-wrdata bs.txt v(bs) v(rst)
-{measures}meas tran done_level find v(done) at={stop - period / 4:.6e}
-meas tran range_level find v(range) at={stop - period / 4:.6e}
-rusage all
-.endc
-.end
-"""
+from ilocap.bench import Setup, capdac_at  # noqa: E402
+from ilocap.search import compile_logic, run_search  # noqa: E402
 
 
 def main() -> None:
     setup = Setup.from_environment()
     cx = float(os.environ["SIGNOFF_CX"])
-    subprocess.run(["iverilog", "-g2012", "-o", str(setup.workdir / "cal.vvp"),
-                    str(ROOT / "rtl" / "ilocap_cal.sv"), str(ROOT / "benches" / "cal_cosim.v")],
-                   check=True)
-    log = run_ngspice(setup, "search", search_deck(setup, cx))
-
-    # BS must hold from BS_VALID after each rising edge to the next one, except where INT_RST
-    # is high at the rising edge: clkgen then clears the latch at the falling edge after it
-    period = 1 / setup.fclk
-    xs, (bs, reset) = read_wrdata(str(setup.workdir / "bs.txt"), 2)
-    edges = [period / 2 + cycle * period for cycle in range(SEARCH_CYCLES + 5)]
-    windows = [(edge + BS_VALID, edge + period) for edge in edges
-               if interpolate(xs, reset, edge) < setup.vdd / 2]
-    moves = late_moves(xs, bs, windows, setup.vdd)
-    if moves:
-        raise SystemExit("BS moved inside its valid window at "
-                         + ", ".join(f"{time * 1e6:.4f} us" for time in moves[:5]))
-    names = [f"code{bit}" for bit in range(CODE_BITS)] + ["done_level", "range_level"]
-    levels = parse_figures(log, names)
-    for name, level in levels.items():
-        if 0.3 * setup.vdd < level < 0.7 * setup.vdd:
-            raise SystemExit(f"{name} ends at {level:.3f} V, no logic level")
-    if levels["done_level"] < 0.7 * setup.vdd:
-        raise SystemExit("DONE never rose")
-    code = sum(1 << bit for bit in range(CODE_BITS) if levels[f"code{bit}"] > setup.vdd / 2)
-    cz = capdac_at(setup, code)
-    print(f"code = {code}")
-    print(f"range = {int(levels['range_level'] > setup.vdd / 2)}")
+    compile_logic(setup)
+    search = run_search(setup, cx)
+    cz = capdac_at(setup, search.code)
+    print(f"code = {search.code}")
+    print(f"range = {search.range_flag}")
     print(f"cz_ff = {cz * 1e15:.4f}")
-    print(f"cpu_s = {cpu_seconds(log):.1f}")
+    print(f"cpu_s = {search.cpu:.1f}")
     print(f"resid_ff = {(cx - cz) * 1e15:.4f}")
 
 

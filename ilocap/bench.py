@@ -65,14 +65,17 @@ def run_ngspice(setup: Setup, name: str, deck: str) -> str:
     return text
 
 
-def bias_lines(vcm_ac: bool = False) -> str:
+def bias_lines(vcm_ac: bool = False, ramp: float = 0.0) -> str:
     """Supply, VCM through 10 kohm and the bias current sink of the bench. VCM can carry the
-    AC stimulus of a loop bench."""
-    return ("vdd vdd 0 {vdd}\n"
-            f"vvcm vcm_source 0 dc {{vcm}}{' ac 1' if vcm_ac else ''}\n"
+    AC stimulus of a loop bench, and all three can rise from zero over a power-up ramp."""
+    def level(value: str) -> str:
+        return f"pwl(0 0 {ramp:.6e} {value})" if ramp > 0 else f"dc {value}"
+
+    return (f"vdd vdd 0 {level('{vdd}')}\n"
+            f"vvcm vcm_source 0 {level('{vcm}')}{' ac 1' if vcm_ac else ''}\n"
             "rvcm vcm_source vcm 10k\n"
             "* IBIAS sink with a finite output resistance\n"
-            "iibias ibias 0 {ibias}\n"
+            f"iibias ibias 0 {level('{ibias}')}\n"
             "ribias ibias 0 10meg\n")
 
 

@@ -28,9 +28,10 @@ def sensor_lines(cx: float) -> str:
             f"cbs bs 0 20f\n")
 
 
-def clock_lines(period: float) -> str:
-    """CLK through 50 ohm with 2 ns edges; rising edges at T/2 + kT, falling at kT."""
-    return (f"vclk clk_source 0 pulse(0 {{vdd}} {period / 2:.6e} 2n 2n "
+def clock_lines(period: float, delay: float = 0.0) -> str:
+    """CLK through 50 ohm with 2 ns edges; rising edges at delay + T/2 + kT, falling at
+    delay + kT."""
+    return (f"vclk clk_source 0 pulse(0 {{vdd}} {delay + period / 2:.6e} 2n 2n "
             f"{period / 2 - 2e-9:.6e} {period:.6e})\n"
             f"rclk clk_source clk 50\n")
 

@@ -1,0 +1,166 @@
+"""Writes doc/model_sweeps.rst from the model's long sweeps at typical (`make model-sweeps`)."""
+
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ilocap.decimator import decimate  # noqa: E402
+from ilocap.loops import BASELINES  # noqa: E402
+from ilocap.model import (Parameters, conversions, endpoint_inl, largest_magnitude,  # noqa: E402
+                          residuals, rms_deviation, search_codes)
+from ilocap.noise import coi_factor  # noqa: E402
+
+CYCLES = 256
+INL_SPAN = 80e-15
+INL_STEP = 1e-15
+NOISE_CONVERSIONS = 2000
+NOISE_SEED = 7
+# each code boundary is searched this far to either side
+BOUNDARY_OFFSET = 1e-15
+SEARCH_LOW, SEARCH_HIGH = 2.0e-12, 9.0e-12
+RESIDUAL_LIMIT = 40e-15
+INL_LIMIT = 0.2e-15
+NOISE_LIMIT = 50e-18
+
+
+def boundaries(params: Parameters) -> list[float]:
+    """Midpoints between neighbouring codes' capacitances inside the baseline range."""
+    found = []
+    for code in range(255):
+        middle = (params.cz(code) + params.cz(code + 1)) / 2
+        if SEARCH_LOW <= middle <= SEARCH_HIGH:
+            found.append(middle)
+    return found
+
+
+def table(header: list[str], rows: list[list[str]]) -> str:
+    widths = [max(len(item) for item in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(item.ljust(width) for item, width in zip(header, widths)), rule]
+    lines += ["  ".join(item.ljust(width) for item, width in zip(row, widths)) for row in rows]
+    return "\n".join(lines + [rule]) + "\n"
+
+
+def verdict(value: float, limit: float) -> str:
+    return "met" if value <= limit else "missed"
+
+
+def main() -> None:
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: model_sweeps.py PARAMS WORKDIR OUTPUT")
+    params_path, workdir, output = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+    params = Parameters.read(params_path)
+    if params.notes[:1] != ["corner tt"]:
+        raise SystemExit(f"{params_path} does not come from a tt run without mismatch")
+    started = time.monotonic()
+    cref = params["cref_f"]
+
+    # residual on both sides of every code boundary
+    middles = boundaries(params)
+    points = sorted([SEARCH_LOW, SEARCH_HIGH]
+                    + [middle + side * BOUNDARY_OFFSET for middle in middles for side in (-1, 1)])
+    results = search_codes(params_path, points, workdir, "boundaries")
+    codes = [code for code, _ in results]
+    fixed, bits = params.capdac()
+    left = residuals(points, codes, fixed, bits)
+    nearest = [params.code_for(cx) for cx in points]
+    off_by = [abs(code - best) for code, best in zip(codes, nearest)]
+    worst_residual = largest_magnitude(left)
+    ranked = sorted(zip(points, codes, nearest, left), key=lambda item: -abs(item[3]))[:8]
+    resid_misses = [item for item in zip(points, codes, nearest, left)
+                    if abs(item[3]) > RESIDUAL_LIMIT]
+    neighbour = sum(1 for value in off_by if value == 1)
+    further = sum(1 for value in off_by if value > 1)
+    misses = ""
+    if resid_misses:
+        misses = "\nThese baselines missed the 40 fF limit:\n\n" + table(
+            ["CX (pF)", "code", "nearest", "residual (fF)"],
+            [[f"{cx * 1e12:.4f}", str(code), str(best), f"{value * 1e15:+.2f}"]
+             for cx, code, best, value in resid_misses])
+
+    # INL on a fine grid at both baselines
+    inl_rows = []
+    inl_worst = {}
+    count = round(2 * INL_SPAN / INL_STEP)
+    inputs = [-INL_SPAN + INL_STEP * index for index in range(count + 1)]
+    for cx in BASELINES:
+        code = params.code_for(cx)
+        centre = params.cz(code)
+        found = conversions(params_path, [(centre + value, code, CYCLES) for value in inputs],
+                            workdir, None, f"inl_{cx * 1e12:g}pf")
+        errors = endpoint_inl(inputs, [decimate(bits_) * cref for bits_ in found])
+        worst = largest_magnitude(errors)
+        at = inputs[errors.index(worst)]
+        inl_worst[cx] = abs(worst)
+        inl_rows.append([f"{cx * 1e12:g}", str(code), str(len(inputs)), f"{worst * 1e15:+.4f}",
+                         f"{at * 1e15:+.0f}", verdict(abs(worst), INL_LIMIT)])
+
+    # noise from many conversions
+    noise_rows = []
+    factor = coi_factor(CYCLES)
+    for cx in BASELINES:
+        code = params.code_for(cx)
+        found = conversions(params_path, [(cx, code, CYCLES)] * NOISE_CONVERSIONS, workdir,
+                            NOISE_SEED, f"noise_{cx * 1e12:g}pf")
+        spread = rms_deviation([decimate(bits_) * cref for bits_ in found])
+        name = "low" if cx == min(BASELINES) else "high"
+        estimate = params[f"noise_{name}_cycle_f"] * factor
+        noise_rows.append([f"{cx * 1e12:g}", str(code), str(NOISE_CONVERSIONS),
+                           f"{spread * 1e18:.2f}", f"{estimate * 1e18:.2f}",
+                           verdict(spread, NOISE_LIMIT)])
+    elapsed = time.monotonic() - started
+
+    text = f""".. Generated by benches/model_sweeps.py through `make model-sweeps`; do not edit.
+
+Model sweeps at typical
+=======================
+
+These sweeps are too long for CI, so they run on request with ``make model-sweeps``. It runs
+the model bench once at tt without mismatch (``signoff sim signoff/ilocap.toml model --corner tt
+--samples 0``), which extracts the model's parameters from the blocks, and then runs the
+real-number model in Icarus with those parameters. Every figure below comes from the model,
+with noise off except in the noise sweep. The Icarus part of this run took {elapsed:.0f} s.
+
+Residual at every code boundary
+-------------------------------
+
+The start-up search ran at {len(points)} baselines: {BOUNDARY_OFFSET * 1e15:g} fF to either
+side of each of the {len(middles)} boundaries between neighbouring codes that lie from 2 to 9 pF,
+and at both ends of that range. The residual is CX minus the CapDAC's capacitance at the final
+code, with the CapDAC taken from its AC runs. Near a boundary either neighbour is a fair answer,
+so the search's code and the nearest code may differ by one.
+
+The largest residual is {worst_residual * 1e15:+.2f} fF against the specification's 40 fF
+({verdict(abs(worst_residual), RESIDUAL_LIMIT)}). The search ended {neighbour} times on the
+neighbour of the nearest code and {further} times further away, and {len(resid_misses)} baselines
+missed the limit. The largest residuals were these:
+
+{table(["CX (pF)", "code", "nearest", "residual (fF)"],
+       [[f"{cx * 1e12:.4f}", str(code), str(best), f"{value * 1e15:+.2f}"]
+        for cx, code, best, value in ranked])}{misses}
+INL on a fine grid
+------------------
+
+Conversions of {CYCLES} cycles stepped CX in {INL_STEP * 1e15:g} fF steps from -80 to +80 fF
+about the code nearest each baseline. The INL is each reading's distance from the line through
+the two end readings, so it includes the quantisation error of each conversion.
+
+{table(["baseline (pF)", "code", "points", "worst INL (fF)", "at (fF)", "against 0.2 fF"],
+       inl_rows)}
+Noise from many conversions
+---------------------------
+
+Repeated conversions of {CYCLES} cycles at each baseline's own code, with the model's per-cycle
+noise drawn from seed {NOISE_SEED}. The per-cycle noise is an estimate from static .noise runs of
+int1 in each phase, because ngspice has no periodic noise analysis. The last column is that
+estimate passed through the cascade-of-integrators weights, for comparison.
+
+{table(["baseline (pF)", "code", "conversions", "rms (aF)", ".noise estimate (aF)",
+        "against 50 aF"], noise_rows)}"""
+    output.write_text(text)
+
+
+if __name__ == "__main__":
+    main()

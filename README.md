@@ -60,25 +60,31 @@ own. `signoff/int1.toml` also passed DRC (the kit's KLayout deck and Magic's ful
 errors) and LVS on the drawn int1, 43,428 um2 (233.9 by 185.7 um). Both planted faults, one in
 the bias cell and one in int1's layout script, were caught.
 
-The model rows (noise, INL, residual over 2 to 9 pF, agreement), the logic and flow rows and
-the datasheet are not built yet. `signoff/pending` lists them with every other open item, and
-`doc/crossings.rst` has each block's figures at the crossings of the ranges.
+The real-number model's rows, the start-up logic's rows and the electrical characteristics
+are in `doc/datasheet.rst`. `signoff/pending` lists every open item, and `doc/crossings.rst`
+has each block's figures at the crossings of the ranges.
 
 ## Use
 
 ```
-make convert    # the 40 fF step at both ends of the range at typical, and its 2 MHz run
-make layout     # int1's layout, build/layout/int1.gds, from layout/int1.tcl
-make crossings  # each block's shortest bench at the crossings, into doc/crossings.rst
-make test       # the check that CI runs: the tests, then signoff run on each signoff/*.toml
+make convert       # the 40 fF step at both ends of the range at typical, and its 2 MHz run
+make layout        # int1's layout, build/layout/int1.gds, from layout/int1.tcl
+make logic         # ilocap_cal's testbench around the model, and its reset test, in Icarus
+make flow          # ilocap_cal through the stock OpenROAD flow, timed at slow and fast
+make model-sweeps  # the model's long sweeps at typical, into doc/model_sweeps.rst
+make powerup       # the search after a power-up ramp at every corner, into doc/powerup.rst
+make crossings     # each block's shortest bench at the crossings, into doc/crossings.rst
+make test          # the check that CI runs: the tests, then signoff run on each signoff/*.toml
+make datasheet RUN='...'  # the datasheet's table and plots from the last whole sign-off run
 ```
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
 in `signoff/pending`.
 
-Other tools used: xschem, Magic, ngspice (45, with d_cosim and Icarus' ivlng), Icarus Verilog and
-Python 3 with pytest. The kit is sky130A under `$PDK_ROOT`.
+Other tools used: xschem, Magic, ngspice (45, with d_cosim and Icarus' ivlng), Icarus Verilog,
+Yosys, OpenROAD and its flow scripts (`$FLOW_HOME`), KLayout, and Python 3 with pytest and
+matplotlib. The kit is sky130A under `$PDK_ROOT`.
 
 ## Operation
 
@@ -142,11 +148,13 @@ extracted netlist in every bench of the whole circuit.
 | `layout/` | Magic Tcl script that draws int1, and the script of its picture |
 | `spice/ilocap.spice` | top level |
 | `rtl/ilocap_cal.sv` | start-up search |
-| `ilocap/` | decimator, behavioural loop and the measurements of the command benches |
-| `benches/` | ngspice decks and command benches |
+| `model/` | real-number SystemVerilog model of the modulator, and its Icarus drivers |
+| `flow/` | OpenROAD flow configuration and constraints of `ilocap_cal` |
+| `ilocap/` | decimator, behavioural loop, model parameters and the measurements of the command benches |
+| `benches/` | ngspice decks, command benches and the logic's testbenches |
 | `signoff/` | sign-off configurations (the whole IP, and int1 as drawn), the locked limits and the pending list |
 | `tests/` | tests of the measurements, and the planted faults under `tests/faults/` |
-| `doc/` | design review, crossings, notes on design failures and int1's layout picture |
+| `doc/` | datasheet and its plots, design review, crossings, model sweeps, power-up run, notes on design failures |
 
 ## Simulation time
 
