@@ -164,7 +164,8 @@ Timing
    * - Conversion
      - N cycles after the rising edge that releases RST (256 cycles, 256 us at 1 MHz)
    * - Search
-     - 136 cycles from the falling edge that takes START to DONE
+     - INT_RST falls one cycle after the falling edge that takes START, and DONE rises 136
+       cycles after that
 
 The search sets each CapDAC bit from the MSB down. For each trial it resets the integrators for
 one cycle, runs the modulator for 16 cycles and counts d_0 to d_15 with the weights 16 down to 1
@@ -182,7 +183,7 @@ moving puts a charge on Cint in every cycle. The sequence is:
 1. Ramp VDD, VCM and IBIAS, and start CLK.
 2. Hold RST_N low until at least 100 us after the supply starts to rise.
 3. Release RST_N and raise START. INT_RST is high until the search begins.
-4. Wait for DONE (136 cycles). Check RANGE, which flags an open or shorted sensor.
+4. Wait for DONE, 137 cycles after START is taken. Check RANGE, which flags an open or shorted sensor.
 5. Convert with RST pulses of one cycle, reading N bits after each.
 
 The wait comes from the filter's time constant, about 11 us at tt, and from the power-up run
@@ -193,7 +194,7 @@ Electrical characteristics
 
 .. characteristics start
 
-The figures below come from ``.ci/run`` on a clean clone of commit 49aeaef. Typical is the
+The figures below come from ``.ci/run`` on a clean clone of commit 180b59f. Typical is the
 tt corner, and minimum and maximum are taken over every corner and mismatch sample that
 gave a figure. Limits are the specification's, and the project's own where the
 specification sets none. A stretch limit gates nothing. The energy per conversion is
@@ -316,20 +317,20 @@ computed from the supply current at tt, not measured.
      - within ±40
      - transistors, int1 extracted
    * - Residual after the search, 2 to 9 pF
-     - largest magnitude of CX - CZ over the sweep
-     - not measured
-     - not measured
-     - not measured
+     - largest magnitude of CX - CZ over the sweep (10 mismatch samples at tt included)
+     - 16.1
+     - 18.9
+     - 22.0
      - fF
      - at most 40
      - model
    * - Noise per 256-cycle conversion
      - worse of CX 2.0 and 9.0 pF, estimate from .noise
-     - not measured
-     - not measured
-     - not measured
+     - 29.4
+     - 29.4
+     - 30.7
      - aF rms
-     - at most 50, stretch at most 25
+     - at most 50, stretch at most 25 (missed)
      - model
    * - Noise per 256-cycle conversion
      - worse of CX 2.0 and 9.0 pF, static-phase .noise estimate
@@ -341,17 +342,17 @@ computed from the supply current at tt, not measured.
      - transistors, int1 extracted
    * - INL
      - over ±80 fF, endpoint-corrected, untrimmed
-     - not measured
-     - not measured
-     - not measured
+     - 0.006
+     - 0.008
+     - 0.008
      - fF
      - at most 0.2
      - model
    * - Model against transistors
      - magnitude of the difference on the 40 fF step
-     - not measured
-     - not measured
-     - not measured
+     - 0.000
+     - 0.000
+     - 0.226
      - fF
      - at most 0.5
      - model against transistors, int1 extracted
@@ -373,41 +374,41 @@ computed from the supply current at tt, not measured.
      - transistors, int1 extracted
    * - Start-up logic bench
      - failed checks around the model
-     - not measured
-     - not measured
-     - not measured
+     - 0
+     - 0
+     - 0
      - -
      - at most 0
      - logic
    * - Start-up logic reset
      - outputs unknown after reset, Icarus
-     - not measured
-     - not measured
-     - not measured
+     - 0
+     - 0
+     - 0
      - -
      - at most 0
      - logic
    * - Flow violations
      - routing, DRC and antenna
-     - not measured
-     - not measured
-     - not measured
+     - 0
+     - 0
+     - 0
      - -
      - at most 0
      - logic flow
    * - Setup slack
      - worst of the slow and fast Liberty corners, 5% derate
-     - not measured
-     - not measured
-     - not measured
+     - 146.777
+     - 146.777
+     - 146.777
      - ns
      - at least 0
      - logic flow
    * - Hold slack
      - worst of the slow and fast Liberty corners, 5% derate
-     - not measured
-     - not measured
-     - not measured
+     - 0.104
+     - 0.104
+     - 0.104
      - ns
      - at least 0
      - logic flow

@@ -22,8 +22,9 @@ cancels the baseline.
 
 ## Results
 
-The figures below come from `make test` run by `.ci/run` on a clean clone of commit ecd0c2b,
-at the corner of each column. In those runs int1 is its extracted layout (capacitance only) and
+The figures below come from `make test` run by `.ci/run` on a clean clone of commit 180b59f,
+at the corner of each column. Its circuits are those of commit ecd0c2b, whose CI run gave the
+same transistor figures. In those runs int1 is its extracted layout (capacitance only) and
 every other cell its schematic, with junction areas and estimated wire loads. The schematic
 lines of the rows that the specification holds on an extracted core come from
 `signoff sim signoff/ilocap.toml step --corner tt,ss_cold,ff_hot --schematic` and the same for
@@ -48,21 +49,36 @@ loop1, run on commit 973666a, which has the same circuits.
 | quant_resolve, 1 mV down to zero | at most 20 ns | schematic | 7.4 ns | 13.8 ns | 5.5 ns |
 | quant_late_moves and quant_wrong_bits | 0 | schematic | 0 | 0 | 0 |
 | capdac_steps, largest over smallest code step | at most 1.1 | schematic | 1.00001 | 1.00003 | 1.00000 |
+| noise, per 256-cycle conversion | at most 50 aF | model | 29.4 aF | 30.7 aF | 29.6 aF |
+| noise_25af (stretch) | at most 25 aF | model | missed, see pending | | |
+| inl, over +-80 fF, endpoint-corrected | at most 0.2 fF | model | 0.0083 fF | 0.0065 fF | 0.0073 fF |
+| residual_model, 2 to 9 pF, 10 mismatch samples at tt | within 40 fF | model | 18.4 to 21.4 fF | | |
+| residual_model_corners, 2 to 9 pF | at most 30 fF | model | | 22.0 fF | 16.1 fF |
+| vcm_noise, VCM's share at 9 pF | at most 10 aF | model | 8.8 aF | 8.7 aF | 9.4 aF |
+| vcm_noise_bypassed, VCM filter bypassed | at least 30 aF | model | 42.9 aF | 47.9 aF | 38.9 aF |
+| agreement, model against transistors on the step | at most 0.5 fF | model, extracted int1 | 0.000 fF | 0.226 fF | 0.117 fF |
+| logic_bench and logic_reset | 0 | logic, Icarus | 0 and 0 | | |
+| flow_violations | 0 | stock OpenROAD flow | 0 | | |
+| flow_setup and flow_hold, slow and fast, 5% derate | at least 0 ns | stock OpenROAD flow | 146.8 and 0.104 ns | | |
 | int1_ota_gain, int1 alone (`signoff/int1.toml`) | at least 70 dB | extracted int1 | 77.0 dB | 76.0 dB | 77.2 dB |
 | int1_ota_pm, int1 alone | at least 55 deg | extracted int1 | 85.6 deg | 73.3 deg | 85.3 deg |
 
 The step is the worse of two pairs of 100-cycle conversions, 2.00 to 2.04 pF and 9.00 to
 9.04 pF, each at the code nearest its lower baseline. OTA1's gain is its lowest over Y1 from
 0.13 VDD below to 0.125 VDD above VCMF, both baselines with their codes, with int2 and the latch
-as its load. The noise is a static-phase estimate from .noise, since ngspice has no periodic
-noise analysis. Rows quant_*, noise_bench, capdac_steps and ota1_pm_phase1 are the project's
-own. `signoff/int1.toml` also passed DRC (the kit's KLayout deck and Magic's full rules, zero
-errors) and LVS on the drawn int1, 43,428 um2 (233.9 by 185.7 um). Both planted faults, one in
-the bias cell and one in int1's layout script, were caught.
+as its load. The noise is an estimate from .noise, since ngspice has no periodic noise analysis.
+The model draws each cycle's noise from that estimate and reads the rms of 200 conversions.
+Rows quant_*, noise_bench, capdac_steps, ota1_pm_phase1, residual_model_corners and vcm_noise*
+are the project's own. `signoff/int1.toml` also passed DRC (the kit's KLayout deck and Magic's
+full rules, zero errors) and LVS on the drawn int1, 43,428 um2 (233.9 by 185.7 um). All four
+planted faults were caught: the bias cell's cascode diode (ota1_gain), a CapDAC bit built of
+half its units (residual_model_corners), the search's keep threshold (logic_bench) and int1's
+layout (LVS). Both configurations ended with SIGNOFF PASS.
 
-The real-number model's rows, the start-up logic's rows and the electrical characteristics
-are in `doc/datasheet.rst`. `signoff/pending` lists every open item, and `doc/crossings.rst`
-has each block's figures at the crossings of the ranges.
+`doc/datasheet.rst` gives the electrical characteristics from the same run, with its plots.
+`signoff/pending` lists the open items, which are misses at crossings and stretch conditions
+and the CPU budget. `doc/crossings.rst` has each block's figures at the crossings of the ranges,
+`doc/model_sweeps.rst` the model's long sweeps and `doc/powerup.rst` the power-up run.
 
 ## Use
 
@@ -169,6 +185,8 @@ extracted search's last three minutes eight more runs started.
 | step, one 100-cycle conversion | 183 s | 139 s | 120 s |
 | calib, one 136-cycle search | 589 s | 420 s | 240 s |
 
-In CI's run, where up to 14 runs shared the 8 cores, a conversion took 397 to 552 s and a search
-600 to 1,544 s, and `.ci/run` took 46 minutes. The seven cells hold 324 transistors, 136 of
+In CI's run of ecd0c2b, where up to 14 runs shared the 8 cores, a conversion took 397 to 552 s
+and a search 600 to 1,544 s, and `.ci/run` took 46 minutes. The model and agreement benches
+took that to 56 minutes in the run of 180b59f. There a run of the model bench took 286 s of one
+core at tt. The seven cells hold 324 transistors, 136 of
 them in clkgen.
