@@ -29,12 +29,13 @@ build/rtl/ilocap_cal.vvp: rtl/ilocap_cal.sv benches/cal_cosim.v
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
-# one conversion of the 40 fF step at typical
-convert: netlist
+# the 40 fF step at both ends of the range at typical, at 1 and 2 MHz; int1 is simulated from its
+# layout, so the layout comes first
+convert: netlist layout
 	signoff sim signoff/ilocap.toml step --corner tt
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: netlist
+crossings: netlist layout
 	$(PYTHON) benches/crossings.py
 
 # the start-up search after a power-up ramp against a settled start, outside CI

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilocap import model  # noqa: E402
 from ilocap.bench import Setup, capdac_bits, cref  # noqa: E402
-from ilocap.conversion import finish_conversion, start_conversions, wait_all  # noqa: E402
+from ilocap.conversion import finish_conversion, run_conversions  # noqa: E402
 from ilocap.decimator import decimate  # noqa: E402
 from ilocap.measure import nearest_code  # noqa: E402
 
@@ -22,9 +22,9 @@ def main() -> None:
     fixed, bits = capdac_bits(setup)
     code = nearest_code(fixed, bits, BASELINE)
     runs = [("low", BASELINE, code), ("high", BASELINE + STEP, code)]
-    processes = start_conversions(setup, runs, CYCLES)
+    run_conversions(setup, runs, CYCLES)
+    simulated = {name: decimate(finish_conversion(setup, name, CYCLES).bits) for name, _, _ in runs}
 
-    # the model's block runs go on while the transistors convert
     parameters = model.extract(setup, bypass=False)
     params_path = setup.workdir / "model.params"
     parameters.write(params_path)
@@ -32,9 +32,6 @@ def main() -> None:
     bits = model.conversions(params_path, [(cx, code, CYCLES) for _, cx, code in runs],
                              setup.workdir)
     modelled = {name: decimate(found) for (name, _, _), found in zip(runs, bits)}
-
-    wait_all(processes)
-    simulated = {name: decimate(finish_conversion(setup, name, CYCLES).bits) for name, _, _ in runs}
 
     step_model = (modelled["high"] - modelled["low"]) * reference
     step_transistors = (simulated["high"] - simulated["low"]) * reference

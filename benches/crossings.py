@@ -11,9 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 CORNERS = ["ss_hot_low", "ff_hot_low", "ff_cold_high", "ss_cold_rc_low", "ff_hot_rc_high"]
 BENCHES = ["loop1", "loop1_phase1", "loop2", "capdac", "quant", "noise", "step"]
-# Its four conversions at each clock would all start together at every crossing and overrun
-# signoff's time limit, so the step bench takes one crossing at a time.
-ONE_AT_A_TIME = {"step"}
 CORNER_TEXT = {
     "ss_hot_low": "ss, 70 C, 1.62 V, res and cap high",
     "ff_hot_low": "ff, 70 C, 1.62 V, res and cap low",
@@ -36,25 +33,18 @@ def run(bench: str, corners: list[str]) -> None:
     (out / "sim.log").write_text(result.stdout + result.stderr)
 
 
-def groups(bench: str) -> list[list[str]]:
-    return [[corner] for corner in CORNERS] if bench in ONE_AT_A_TIME else [CORNERS]
-
-
 def collect(bench: str) -> list[dict[str, str]]:
     """The figures of a bench's last runs; a crossing with none gives a row that says so."""
-    rows = []
-    for corners in groups(bench):
-        values = folder(bench, corners) / "spec" / "values.csv"
-        found = list(csv.DictReader(values.open())) if values.is_file() else []
-        for row in found:
-            row["bench"] = bench
-        seen = {row["where"].split()[0] for row in found}
-        for corner in corners:
-            if corner not in seen:
-                found.append({"row": "-", "where": corner, "value": "no figure", "unit": "",
-                              "bench": bench,
-                              "log": f"build/crossings/{bench}_{'_'.join(corners)}/sim.log"})
-        rows += found
+    values = folder(bench, CORNERS) / "spec" / "values.csv"
+    rows = list(csv.DictReader(values.open())) if values.is_file() else []
+    for row in rows:
+        row["bench"] = bench
+    seen = {row["where"].split()[0] for row in rows}
+    for corner in CORNERS:
+        if corner not in seen:
+            rows.append({"row": "-", "where": corner, "value": "no figure", "unit": "",
+                         "bench": bench,
+                         "log": f"build/crossings/{bench}_{'_'.join(CORNERS)}/sim.log"})
     return rows
 
 
@@ -84,8 +74,7 @@ def main() -> None:
     benches = [name for name in arguments if name != "--table"] or BENCHES
     if not table_only:
         for bench in benches:
-            for corners in groups(bench):
-                run(bench, corners)
+            run(bench, CORNERS)
     limits = limits_of()
     rows = [row for bench in BENCHES for row in collect(bench)]
     lines = [

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilocap.bench import Setup, capdac_bits, check_full_scale, cref  # noqa: E402
-from ilocap.conversion import finish_conversion, start_conversions, wait_all  # noqa: E402
+from ilocap.conversion import finish_conversion, run_conversions  # noqa: E402
 from ilocap.decimator import decimate, step_error_pct  # noqa: E402
 from ilocap.measure import capdac_capacitance, nearest_code, worst_error  # noqa: E402
 
@@ -27,8 +27,7 @@ def main() -> None:
     for cx, code in codes.items():
         tag = f"{cx * 1e12:.0f}p"
         runs += [(f"low{tag}", cx, code), (f"high{tag}", cx + STEP, code)]
-    processes = start_conversions(setup, runs, CYCLES)
-    wait_all(processes)
+    run_conversions(setup, runs, CYCLES)
     done = {name: finish_conversion(setup, name, CYCLES) for name, _, _ in runs}
 
     print(f"cref_ff = {cref_value * 1e15:.4f}")

@@ -17,6 +17,9 @@ BS_VALID = 20e-9
 READ_BEFORE_EDGE = 10e-9
 PINS = ("vdd 0 vcm ibias clk rst " + " ".join(f"code{bit}" for bit in range(CODE_BITS))
         + " exc sns bs")
+# KLU takes about a quarter off a conversion's CPU time. It breaks .noise, so only the
+# transient decks use it.
+TRANSIENT_OPTIONS = ".options klu"
 
 
 def sensor_lines(cx: float) -> str:
@@ -59,6 +62,7 @@ vrst rst_source 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 2e-9:.6e} 0)
 rrst rst_source rst 50
 xdut {PINS} ilocap
 .save v(bs) vdd#branch v(xdut.y1) v(xdut.xint1.vcmf)
+{TRANSIENT_OPTIONS}
 .tran 1n {stop:.6e} 0 5n
 .control
 set num_threads=1
@@ -87,17 +91,20 @@ def valid_windows(setup: Setup, cycles: int) -> list[tuple[float, float]]:
     return [(start + n * period + BS_VALID, start + (n + 1) * period) for n in range(cycles)]
 
 
-def start_conversions(setup: Setup, runs: list[tuple[str, float, int]], cycles: int):
-    """Start one ngspice process for each (name, cx, code); they run side by side."""
-    processes = []
+def run_conversions(setup: Setup, runs: list[tuple[str, float, int]], cycles: int) -> None:
+    """One ngspice process for each (name, cx, code), one after another, since signoff already
+    runs a bench at every corner and sample side by side on every core."""
+    failed = []
     for name, cx, code in runs:
         path = setup.workdir / f"{name}.sp"
         path.write_text(conversion_deck(setup, name, cx, code, cycles))
-        log = open(setup.workdir / f"{name}.log", "w")
-        processes.append((name, log, subprocess.Popen(
-            ["ngspice", "-b", str(path)], cwd=setup.workdir, stdout=log,
-            stderr=subprocess.STDOUT)))
-    return processes
+        with open(setup.workdir / f"{name}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.workdir, stdout=log,
+                                    stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            failed.append(name)
+    if failed:
+        raise SystemExit("ngspice failed on " + ", ".join(failed))
 
 
 @dataclass
@@ -129,13 +136,3 @@ def finish_conversion(setup: Setup, name: str, cycles: int) -> Conversion:
         raise MeasureError(f"{name}: d_0 is 1, so reset did not clear the latch")
     levels = [interpolate(xs, y1, time) - interpolate(xs, vcmf, time) for time in samples]
     return Conversion(bits, -mean(xs, supply, start, stop), levels, cpu_seconds(log))
-
-
-def wait_all(processes) -> None:
-    failed = []
-    for name, log, process in processes:
-        if process.wait() != 0:
-            failed.append(name)
-        log.close()
-    if failed:
-        raise SystemExit("ngspice failed on " + ", ".join(failed))

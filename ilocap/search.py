@@ -7,7 +7,8 @@ import subprocess
 from dataclasses import dataclass
 
 from ilocap.bench import CODE_BITS, ROOT, Setup, bias_lines, run_ngspice
-from ilocap.conversion import BS_VALID, PINS, clock_lines, cpu_seconds, sensor_lines
+from ilocap.conversion import (BS_VALID, PINS, TRANSIENT_OPTIONS, clock_lines, cpu_seconds,
+                               sensor_lines)
 from ilocap.measure import interpolate, late_moves, parse_figures, read_wrdata
 
 SEARCH_CYCLES = 136
@@ -55,9 +56,13 @@ aout [{code_nodes} logic_int_rst logic_done logic_range] [{analog_nodes} cal_int
 {buffers}xbufrst cal_int_rst 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 
 .save v(bs) v(rst) v(done) v(range) v(xdut.xint1.vcmf) v(vcm) {" ".join(f"v(code{bit})" for bit in range(CODE_BITS))}
+{TRANSIENT_OPTIONS}
 .tran 1n {stop:.6e} 0 5n
 .control
 set num_threads=1
+* ngspice drops trtol to 1 once any XSPICE device is present, which doubles the time points of
+* the analog circuit; the bridges' edges are breakpoints anyway, so the conversion's 7 is kept
+set xtrtol=7
 run
 wrdata {name}_bs.txt v(bs) v(rst) v(xdut.xint1.vcmf) v(vcm)
 {measures}meas tran done_level find v(done) at={stop - period / 4:.6e}
