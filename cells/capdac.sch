@@ -70,14 +70,9 @@ T {40 units} 465 -370 0 0 0.18 0.18 {}
 N 300 -140 440 -140 {}
 N 440 -140 440 -350 {}
 N 440 -410 440 -540 {}
-C {capa.sym} 540 -80 0 0 {name=CWFIX m=1 value=40f}
 N 440 -140 540 -140 {}
-N 540 -140 540 -110 {}
 N 540 -140 600 -140 {}
 C {lab_pin.sym} 600 -140 0 1 {name=l15 sig_type=std_logic lab=bot_fix}
-C {lab_pin.sym} 540 -30 3 0 {name=l16 sig_type=std_logic lab=VSS}
-N 540 -50 540 -30 {}
-T {wire estimate} 565 -70 0 0 0.18 0.18 {}
 T {bit 0} 720 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -240 0 0 {name=MPB0A L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 780 -240 795 -240 {}
@@ -130,14 +125,9 @@ T {1 unit} 1225 -370 0 0 0.18 0.18 {}
 N 1060 -140 1200 -140 {}
 N 1200 -140 1200 -350 {}
 N 1200 -410 1200 -540 {}
-C {capa.sym} 1300 -80 0 0 {name=CWB0 m=1 value=2f}
 N 1200 -140 1300 -140 {}
-N 1300 -140 1300 -110 {}
 N 1300 -140 1360 -140 {}
 C {lab_pin.sym} 1360 -140 0 1 {name=l31 sig_type=std_logic lab=bot_b0}
-C {lab_pin.sym} 1300 -30 3 0 {name=l32 sig_type=std_logic lab=VSS}
-N 1300 -50 1300 -30 {}
-T {wire estimate} 1325 -70 0 0 0.18 0.18 {}
 T {bit 1} 1480 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 -240 0 0 {name=MPB1A L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1540 -240 1555 -240 {}
@@ -190,14 +180,9 @@ T {2 units} 1985 -370 0 0 0.18 0.18 {}
 N 1820 -140 1960 -140 {}
 N 1960 -140 1960 -350 {}
 N 1960 -410 1960 -540 {}
-C {capa.sym} 2060 -80 0 0 {name=CWB1 m=1 value=2f}
 N 1960 -140 2060 -140 {}
-N 2060 -140 2060 -110 {}
 N 2060 -140 2120 -140 {}
 C {lab_pin.sym} 2120 -140 0 1 {name=l47 sig_type=std_logic lab=bot_b1}
-C {lab_pin.sym} 2060 -30 3 0 {name=l48 sig_type=std_logic lab=VSS}
-N 2060 -50 2060 -30 {}
-T {wire estimate} 2085 -70 0 0 0.18 0.18 {}
 T {bit 2} 2240 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 -240 0 0 {name=MPB2A L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 2300 -240 2315 -240 {}
@@ -250,14 +235,9 @@ T {4 units} 2745 -370 0 0 0.18 0.18 {}
 N 2580 -140 2720 -140 {}
 N 2720 -140 2720 -350 {}
 N 2720 -410 2720 -540 {}
-C {capa.sym} 2820 -80 0 0 {name=CWB2 m=1 value=4f}
 N 2720 -140 2820 -140 {}
-N 2820 -140 2820 -110 {}
 N 2820 -140 2880 -140 {}
 C {lab_pin.sym} 2880 -140 0 1 {name=l63 sig_type=std_logic lab=bot_b2}
-C {lab_pin.sym} 2820 -30 3 0 {name=l64 sig_type=std_logic lab=VSS}
-N 2820 -50 2820 -30 {}
-T {wire estimate} 2845 -70 0 0 0.18 0.18 {}
 T {bit 3} 3000 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3040 -240 0 0 {name=MPB3A L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 3060 -240 3075 -240 {}
@@ -310,14 +290,9 @@ T {8 units} 3505 -370 0 0 0.18 0.18 {}
 N 3340 -140 3480 -140 {}
 N 3480 -140 3480 -350 {}
 N 3480 -410 3480 -540 {}
-C {capa.sym} 3580 -80 0 0 {name=CWB3 m=1 value=8f}
 N 3480 -140 3580 -140 {}
-N 3580 -140 3580 -110 {}
 N 3580 -140 3640 -140 {}
 C {lab_pin.sym} 3640 -140 0 1 {name=l79 sig_type=std_logic lab=bot_b3}
-C {lab_pin.sym} 3580 -30 3 0 {name=l80 sig_type=std_logic lab=VSS}
-N 3580 -50 3580 -30 {}
-T {wire estimate} 3605 -70 0 0 0.18 0.18 {}
 T {bit 4} 3760 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -240 0 0 {name=MPB4A L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 3820 -240 3835 -240 {}
@@ -370,14 +345,9 @@ T {16 units} 4265 -370 0 0 0.18 0.18 {}
 N 4100 -140 4240 -140 {}
 N 4240 -140 4240 -350 {}
 N 4240 -410 4240 -540 {}
-C {capa.sym} 4340 -80 0 0 {name=CWB4 m=1 value=16f}
 N 4240 -140 4340 -140 {}
-N 4340 -140 4340 -110 {}
 N 4340 -140 4400 -140 {}
 C {lab_pin.sym} 4400 -140 0 1 {name=l95 sig_type=std_logic lab=bot_b4}
-C {lab_pin.sym} 4340 -30 3 0 {name=l96 sig_type=std_logic lab=VSS}
-N 4340 -50 4340 -30 {}
-T {wire estimate} 4365 -70 0 0 0.18 0.18 {}
 T {bit 5} 4520 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4560 -240 0 0 {name=MPB5A L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 4580 -240 4595 -240 {}
@@ -430,14 +400,9 @@ T {32 units} 5025 -370 0 0 0.18 0.18 {}
 N 4860 -140 5000 -140 {}
 N 5000 -140 5000 -350 {}
 N 5000 -410 5000 -540 {}
-C {capa.sym} 5100 -80 0 0 {name=CWB5 m=1 value=32f}
 N 5000 -140 5100 -140 {}
-N 5100 -140 5100 -110 {}
 N 5100 -140 5160 -140 {}
 C {lab_pin.sym} 5160 -140 0 1 {name=l111 sig_type=std_logic lab=bot_b5}
-C {lab_pin.sym} 5100 -30 3 0 {name=l112 sig_type=std_logic lab=VSS}
-N 5100 -50 5100 -30 {}
-T {wire estimate} 5125 -70 0 0 0.18 0.18 {}
 T {bit 6} 5280 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5320 -240 0 0 {name=MPB6A L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 5340 -240 5355 -240 {}
@@ -490,14 +455,9 @@ T {64 units} 5785 -370 0 0 0.18 0.18 {}
 N 5620 -140 5760 -140 {}
 N 5760 -140 5760 -350 {}
 N 5760 -410 5760 -540 {}
-C {capa.sym} 5860 -80 0 0 {name=CWB6 m=1 value=64f}
 N 5760 -140 5860 -140 {}
-N 5860 -140 5860 -110 {}
 N 5860 -140 5920 -140 {}
 C {lab_pin.sym} 5920 -140 0 1 {name=l127 sig_type=std_logic lab=bot_b6}
-C {lab_pin.sym} 5860 -30 3 0 {name=l128 sig_type=std_logic lab=VSS}
-N 5860 -50 5860 -30 {}
-T {wire estimate} 5885 -70 0 0 0.18 0.18 {}
 T {bit 7} 6040 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6080 -240 0 0 {name=MPB7A L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 6100 -240 6115 -240 {}
@@ -550,25 +510,10 @@ T {128 units} 6545 -370 0 0 0.18 0.18 {}
 N 6380 -140 6520 -140 {}
 N 6520 -140 6520 -350 {}
 N 6520 -410 6520 -540 {}
-C {capa.sym} 6620 -80 0 0 {name=CWB7 m=1 value=128f}
 N 6520 -140 6620 -140 {}
-N 6620 -140 6620 -110 {}
 N 6620 -140 6680 -140 {}
 C {lab_pin.sym} 6680 -140 0 1 {name=l143 sig_type=std_logic lab=bot_b7}
-C {lab_pin.sym} 6620 -30 3 0 {name=l144 sig_type=std_logic lab=VSS}
-N 6620 -50 6620 -30 {}
-T {wire estimate} 6645 -70 0 0 0.18 0.18 {}
 N -400 -540 6520 -540 {}
-C {capa.sym} -300 -480 0 0 {name=CWSNS m=1 value=50f}
-N -300 -510 -300 -540 {}
-C {lab_pin.sym} -300 -430 3 0 {name=l145 sig_type=std_logic lab=VSS}
-N -300 -450 -300 -430 {}
-T {wire estimate} -275 -470 0 0 0.18 0.18 {}
-C {capa.sym} -300 140 0 0 {name=CWZD m=1 value=50f}
 N -400 80 -300 80 {}
-N -300 80 -300 110 {}
 N -300 80 -240 80 {}
 C {lab_pin.sym} -240 80 0 1 {name=l146 sig_type=std_logic lab=ZD}
-C {lab_pin.sym} -300 190 3 0 {name=l147 sig_type=std_logic lab=VSS}
-N -300 170 -300 190 {}
-T {wire estimate} -275 150 0 0 0.18 0.18 {}
