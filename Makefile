@@ -52,7 +52,7 @@ test: all
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: layout
-layout: build/layout/int1.gds
+layout: build/layout/int1.gds build/layout/capdac.gds
 
 # Magic exits with 0 even when the script fails, so the GDS must be new.
 build/layout/int1.gds: layout/int1.tcl layout/draw.tcl
@@ -63,6 +63,17 @@ build/layout/int1.gds: layout/int1.tcl layout/draw.tcl
 
 # the picture in doc/ is committed, so it is only remade on request
 doc/int1_layout.png: build/layout/int1.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ \
+	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+
+# the CapDAC's unit array and drive gates, painted from layers and the kit's generators
+build/layout/capdac.gds: layout/capdac.tcl layout/draw.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/capdac.tcl </dev/null
+	@test -s $@ || { echo "layout/capdac.tcl wrote no $@" >&2; exit 1; }
+
+doc/capdac_layout.png: build/layout/capdac.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ \
 	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 

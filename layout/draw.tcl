@@ -1,4 +1,4 @@
-# Drawing procedures for the int1 layout script
+# Drawing procedures for the layout scripts
 
 proc grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -533,4 +533,32 @@ proc bridge {net west east y} {
         via3 $x $y
         trunk_reach $channel $net $y
     }
+}
+
+# A cap_mim_m3_1 unit painted from its layers, its capm's lower left corner
+# at (x, y). The bottom plate reaches reach um above and below the capm. The
+# generator's bottom-plate contact on m4 would sit in the way of the
+# top-plate wiring, so the bottom plate is reached from below on m3.
+proc mim_unit {x y side reach} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - $reach}] [expr {$x + $side + 0.2}] [expr {$y + $side + $reach}]
+    rect mimcap $x $y [expr {$x + $side}] [expr {$y + $side}]
+    rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $side - 0.195}] [expr {$y + $side - 0.195}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $side - 0.2}] [expr {$y + $side - 0.2}]
+}
+
+# Straight substrate or well tap on li and m1, outer edges given
+proc tap_bar {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        set tap nsd
+        set contact nsc
+    } else {
+        set tap psd
+        set contact psc
+    }
+    rect $tap $x1 $y1 $x2 $y2
+    rect li $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    set i 0.215
+    rect $contact [expr {$x1 + $i}] [expr {$y1 + $i}] [expr {$x2 - $i}] [expr {$y2 - $i}]
+    rect mcon [expr {$x1 + $i}] [expr {$y1 + $i}] [expr {$x2 - $i}] [expr {$y2 - $i}]
 }
