@@ -84,7 +84,7 @@ and the CPU budget. `doc/crossings.rst` has each block's figures at the crossing
 
 ```
 make convert       # the 40 fF step at both ends of the range at typical, and its 2 MHz run
-make layout        # int1's layout, build/layout/int1.gds, from layout/int1.tcl
+make layout        # int1's and capdac's layouts, build/layout/*.gds, from layout/*.tcl
 make logic         # ilocap_cal's testbench around the model, and its reset test, in Icarus
 make flow          # ilocap_cal through the stock OpenROAD flow, timed at slow and fast
 make model-sweeps  # the model's long sweeps at typical, into doc/model_sweeps.rst
@@ -142,6 +142,49 @@ Magic's full rules, LVS against `cells/int1.sch`, extraction (capacitance only) 
 on the extracted netlist at the three corners. `signoff/ilocap.toml` simulates the same
 extracted netlist in every bench of the whole circuit.
 
+## Layout of capdac
+
+![capdac layout](doc/capdac_layout.png)
+
+capdac is drawn by `layout/capdac.tcl`. Its 295 units are painted from the MIM layers, because
+the kit's generator puts a bottom-plate contact on m4 where the SNS wiring has to run. They
+fill a 23 by 13 array less its four corners, with bit 0 in the centre. Every unit has a twin of
+the same bit mirrored through the centre, so each bit and the fixed part have their centroid
+there. The pairs are dealt out in order of distance from the centre, which spreads every bit
+from the middle to the edge. A ring of 76 dummies and the four corner places close the array.
+Their plates are tied to VSS, so LVS drops them as shorted devices.
+
+SNS runs on m4 alone. A strap runs in every column gap, each top plate has a stub to the straps
+on both sides, and the straps meet a trunk above the top dummy row, which lies over a grounded
+m3 shield with an m4 guard beyond it. The bottom plates drop through via2 onto m2 lines in nine
+fixed slots under each column, and the lines run down to one m1 bus per bit. A VSS guard line
+runs along each edge of every column, between the straps and the outer slots (see
+`doc/failures/capdac-layout-line-coupling.md`). The nine drive gates, each a NAND of CODE and
+ZD into an inverter, sit in one row below the buses at the edge away from SNS.
+
+`signoff/capdac.toml` checks the cell as `signoff/int1.toml` checks int1 and holds the ratio of
+the largest to the smallest code step to 1.1 on the extracted netlist. The figures below come
+from `signoff run signoff/capdac.toml` and from `signoff sim signoff/capdac.toml capdac
+--corner tt,ss_cold,ff_hot` with and without `--schematic`, run on commit 6c8bcc2. The run
+passed DRC in both decks and LVS, and ended with SIGNOFF PASS.
+
+| Figure | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| largest over smallest code step | extracted | 1.0109 | 1.0094 | 1.0127 |
+| code 0 (fixed part) | extracted | 1574 fF | 1818 fF | 1354 fF |
+| | schematic | 1479 fF | 1723 fF | 1259 fF |
+| code 255 | extracted | 11609 fF | 13407 fF | 9984 fF |
+| | schematic | 10909 fF | 12707 fF | 9285 fF |
+
+The extracted units come out 6.4% above the schematic's (39.36 fF against 36.98 fF at tt).
+Most of that is m4 over m3 under each top plate, which Magic counts on top of the device model
+and gives the kit's own generator cell as well (1.86 fF a unit). Our stubs and taller plates add
+about 0.5 fF a unit. The fixed part still stays below 2.0 pF at ss_cold and code 255 above
+9.0 pF at ff_hot. The wiring puts another 167 fF between SNS and VSS, mostly from the straps,
+the trunk over its shield and the guards. The cell is 152.75 by 123.70 um (18,895 um2). Its
+extracted netlist has 433 subcircuit devices (295 units, 80 shorted dummies, 58 transistors)
+and 201 capacitors on 39 nodes.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -161,14 +204,14 @@ extracted netlist in every bench of the whole circuit.
 | Path | Contents |
 |---|---|
 | `cells/` | xschem schematics of the seven cells |
-| `layout/` | Magic Tcl script that draws int1, and the script of its picture |
+| `layout/` | Magic Tcl scripts that draw int1 and capdac, their shared procedures, and the script of their pictures |
 | `spice/ilocap.spice` | top level |
 | `rtl/ilocap_cal.sv` | start-up search |
 | `model/` | real-number SystemVerilog model of the modulator, and its Icarus drivers |
 | `flow/` | OpenROAD flow configuration and constraints of `ilocap_cal` |
 | `ilocap/` | decimator, behavioural loop, model parameters and the measurements of the command benches |
 | `benches/` | ngspice decks, command benches and the logic's testbenches |
-| `signoff/` | sign-off configurations (the whole IP, and int1 as drawn), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the whole IP, and int1 and capdac as drawn), the locked limits and the pending list |
 | `tests/` | tests of the measurements, and the planted faults under `tests/faults/` |
 | `doc/` | datasheet and its plots, design review, crossings, model sweeps, power-up run, notes on design failures |
 
