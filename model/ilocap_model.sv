@@ -17,6 +17,8 @@ module ilocap_model (
     localparam int  CURVE_POINTS = 401;
     localparam real BS_DELAY_NS = 10.0;
     localparam real PI = 3.14159265358979;
+    localparam int  MAX_PASSES = 40;
+    localparam real SETTLED_V = 1e-12;
 
     // parameter file
     string names [0:MAX_PARAMETERS-1];
@@ -43,6 +45,10 @@ module ilocap_model (
     real curve_y [0:CURVE_POINTS-1];
     real curve_h [0:CURVE_POINTS-1];
     real curve_low, curve_high, slope_low, slope_high;
+    real offset_error;
+
+    // CapDAC at the present code and at full code
+    real selected, whole;
 
     // state
     real  charge = 0.0;
@@ -108,7 +114,7 @@ module ilocap_model (
     endfunction
 
     function automatic real sns_error(input real y);
-        return input_error(y + ota1_offset) - input_error(ota1_offset);
+        return input_error(y + ota1_offset) - offset_error;
     endfunction
 
     task automatic build_curve();
@@ -218,7 +224,12 @@ module ilocap_model (
         if ($value$plusargs("seed=%d", seed)) ;
         if ($value$plusargs("noise=%d", switch_value)) noise_on = (switch_value != 0);
         build_curve();
+        offset_error = input_error(ota1_offset);
+        whole = capdac(8'hff);
+        selected = capdac(CODE);
     end
+
+    always @(CODE) selected = capdac(CODE);
 
     // RST seen at falling edges
     always @(negedge CLK) begin
@@ -228,8 +239,8 @@ module ilocap_model (
 
     // end of phase 2
     always @(posedge CLK) begin
-        real selected, whole, on_sns, packet, sigma, target, tau, slew, crossover;
-        real weighted;
+        real on_sns, packet, sigma, target, tau, slew, crossover;
+        real inverse_feedback, previous, weighted;
         if (in_reset) begin
             charge = 0.0;
             y1 = 0.0;
@@ -238,8 +249,6 @@ module ilocap_model (
             decision = 1'b0;
         end else begin
             if (!(cx > 0.0)) $fatal(1, "ilocap_model: no sensor capacitance (+cx or cx)");
-            selected = capdac(CODE);
-            whole = capdac(8'hff);
             on_sns = cx + whole + cref + sns_other;
 
             // charge of phase 2: sensor up, CapDAC down, REF against the bit
@@ -262,11 +271,18 @@ module ilocap_model (
             packet = packet * (1.0 - settle_loss);
 
             // Cint takes the packet less what SNS keeps. OTA1's output sits at its offset in
-            // phase 1, so SNS moves by the input error between that level and Y1's.
+            // phase 1, so SNS moves by the input error between that level and Y1's. Each pass
+            // shrinks Y1's error by about inverse_feedback / A, so a few passes settle it.
             target = -(charge + packet) / cint;
+            inverse_feedback = 1.0 + on_sns / cint;
             y1 = target;
-            for (int pass = 0; pass < 40; pass++)
-                y1 = clip(target - (1.0 + on_sns / cint) * sns_error(y1), vdd / 2.0);
+            for (int pass = 0; pass <= MAX_PASSES; pass++) begin
+                if (pass == MAX_PASSES)
+                    $fatal(1, "ilocap_model: Y1 has not settled after %0d passes", MAX_PASSES);
+                previous = y1;
+                y1 = clip(target - inverse_feedback * sns_error(y1), vdd / 2.0);
+                if (y1 - previous <= SETTLED_V && previous - y1 <= SETTLED_V) break;
+            end
             charge = charge + packet + on_sns * sns_error(y1);
             if (y1 == vdd / 2.0 || y1 == -vdd / 2.0) charge = -cint * y1;
 
