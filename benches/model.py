@@ -51,6 +51,10 @@ def main() -> None:
     params.write(params_path)
     factor = coi_factor(CYCLES)
 
+    # OTA1's output current with SNS 0.3 V either side of VCMF; the smaller one sets the slew
+    print(f"ota1_source_ua = {params['ota1_source_a'] * 1e6:.2f}")
+    print(f"ota1_sink_ua = {params['ota1_sink_a'] * 1e6:.2f}")
+
     # noise, at the worse baseline
     print("note: noise_af is an estimate from static .noise runs, drawn per cycle in the model; "
           "ngspice has no periodic noise analysis")

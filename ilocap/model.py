@@ -35,6 +35,9 @@ GAIN_LEVELS = 9
 TRIP_ROUNDS = 3
 TRIP_SHIFTS = 2
 INPUT_MODEL = "pfet_01v8_lvt"
+# SNS's distance from VCMF in the slew runs, enough to steer OTA1's whole tail to one side
+SLEW_DRIVE_V = 0.3
+SLEW_DRIVE_TOLERANCE_V = 0.01
 
 
 class ParameterError(ValueError):
@@ -140,6 +143,18 @@ def residuals(baselines: Sequence[float], codes: Sequence[int], fixed: float,
     return [cx - capdac_capacitance(fixed, bits, code) for cx, code in zip(baselines, codes)]
 
 
+def slew_current(source: float, sink: float) -> float:
+    """The smaller magnitude of OTA1's output currents into a held Y1: source with SNS below
+    VCMF (positive, into Y1) and sink with SNS above it (negative)."""
+    if not (math.isfinite(source) and math.isfinite(sink)):
+        raise MeasureError("an output current is not finite")
+    if not source > 0:
+        raise MeasureError(f"OTA1 gives {source:g} A into Y1 with SNS below VCMF, not a source")
+    if not sink < 0:
+        raise MeasureError(f"OTA1 gives {sink:g} A into Y1 with SNS above VCMF, not a sink")
+    return min(source, -sink)
+
+
 def rms_deviation(readings: Sequence[float]) -> float:
     """Root mean square of the readings about their mean."""
     if len(readings) < 2:
@@ -227,24 +242,12 @@ def mim_density(netlist: str, fixed: float) -> float:
     return fixed / area
 
 
-def tail_devices(netlist: str) -> list[str]:
-    """OTA1's tail fingers: PMOS with the gate on TBF and a terminal on TAIL."""
-    found = [fields[0] for fields in subcircuit_lines(netlist, "int1")
-             if len(fields) >= 6 and fields[2] == "tbf" and "tail" in (fields[1], fields[3])
-             and fields[5].endswith("pfet_01v8")]
-    if not found:
-        raise MeasureError("no tail device in int1")
-    return found
-
-
 def load_deck(setup: Setup, cx: float, code: int) -> str:
     """int1 in phase 2 with its real neighbours, SNS and Y1 held by sources.
 
     Driving SNS gives everything on SNS; driving Y1 gives Cint (the current into SNS's source)
     and Y1's whole load.
     """
-    tail = " + ".join(f"@m.xint1.{device}.msky130_fd_pr__pfet_01v8[id]"
-                      for device in tail_devices(setup.netlist.read_text()))
     omega = 2 * math.pi * 100e3
     return (setup.preamble(f"int1 loads in phase 2, CX {cx:g} F, code {code}")
             + bias_lines() + neighbours(cx, code, 2) + f"""
@@ -254,8 +257,6 @@ vy1 y1 0 dc {{vcm}} ac 0
 .control
 set num_threads=1
 op
-let tail_a = abs({tail})
-print tail_a
 ac lin 1 100k 100k
 let sns_total_f = abs(imag(i(vsns))) / {omega:.9g}
 print sns_total_f
@@ -266,6 +267,35 @@ let cint_f = abs(imag(i(vsns))) / {omega:.9g}
 let y1_total_f = abs(imag(i(vy1))) / {omega:.9g}
 print cint_f
 print y1_total_f
+.endc
+.end
+""")
+
+
+def slew_deck(setup: Setup, cx: float, code: int) -> str:
+    """int1 in phase 2 with its real neighbours, Y1 held at VCM and SNS held SLEW_DRIVE_V below
+    and then above VCMF. OTA1's output current then goes into Y1's source, since Cint and int2
+    carry none at DC."""
+    return (setup.preamble(f"OTA1 output current in phase 2, CX {cx:g} F, code {code}")
+            + bias_lines() + neighbours(cx, code, 2) + f"""
+xint1 vdd 0 vcm sns ref y1 p1 p1b p2 p2b rsti rstib vbp vbpc vbn vbnc int1
+vdrive sns sns_base dc 0
+vsns sns_base 0 dc {{vcm}}
+vy1 y1 0 dc {{vcm}}
+.control
+set num_threads=1
+alter vdrive dc = {-SLEW_DRIVE_V}
+op
+let source_drive_v = v(sns) - v(xint1.vcmf)
+let ota1_source_a = i(vy1)
+print source_drive_v
+print ota1_source_a
+alter vdrive dc = {SLEW_DRIVE_V}
+op
+let sink_drive_v = v(sns) - v(xint1.vcmf)
+let ota1_sink_a = i(vy1)
+print sink_drive_v
+print ota1_sink_a
 .endc
 .end
 """)
@@ -415,7 +445,7 @@ def extract(setup: Setup, bypass: bool = True) -> Parameters:
 
     high_cx = max(BASELINES)
     loads = parse_figures(run_ngspice(setup, "loads", load_deck(setup, high_cx, codes[high_cx])),
-                          ["tail_a", "sns_total_f", "cint_f", "y1_total_f"])
+                          ["sns_total_f", "cint_f", "y1_total_f"])
     cint = loads["cint_f"]
     if not 1e-12 < cint < 10e-12:
         raise MeasureError(f"Cint reads {cint:g} F")
@@ -428,6 +458,13 @@ def extract(setup: Setup, bypass: bool = True) -> Parameters:
                            ["ota1_offset_v"])["ota1_offset_v"]
     if abs(offset) > 0.1:
         raise MeasureError(f"OTA1's offset reads {offset:g} V")
+
+    output = parse_figures(run_ngspice(setup, "slew", slew_deck(setup, high_cx, codes[high_cx])),
+                           ["source_drive_v", "ota1_source_a", "sink_drive_v", "ota1_sink_a"])
+    for name, drive in (("source_drive_v", -SLEW_DRIVE_V), ("sink_drive_v", SLEW_DRIVE_V)):
+        if abs(output[name] - drive) > SLEW_DRIVE_TOLERANCE_V:
+            raise MeasureError(f"SNS sits {output[name]:g} V from VCMF, not {drive:g} V")
+    slew = slew_current(output["ota1_source_a"], output["ota1_sink_a"])
 
     levels, gains, least = gain_table(setup, codes)
     branch = summing_branch(netlist, mim_density(netlist, fixed))
@@ -453,7 +490,9 @@ def extract(setup: Setup, bypass: bool = True) -> Parameters:
     for name, cx in (("low", low_cx), ("high", high_cx)):
         values[f"crossover_{name}_cx_f"] = cx + whole + cref_value + sns_other
         values[f"crossover_{name}_hz"] = least[cx]
-    values["ota1_slew_current_a"] = loads["tail_a"]
+    values["ota1_source_a"] = output["ota1_source_a"]
+    values["ota1_sink_a"] = output["ota1_sink_a"]
+    values["ota1_slew_current_a"] = slew
     values["y1_load_f"] = loads["y1_total_f"] - cint
     values["int2_gain"] = branch["int2_gain"]
     values["sum_c1_f"] = branch["sum_c1_f"]

@@ -161,16 +161,16 @@ module ilocap_model (
         return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
     endfunction
 
-    // Share of a step of Y1 left after phase 2: slewing at the OTA's tail current, then
-    // first-order settling at the loop's crossover.
-    function automatic real settling_error(input real step, input real tau, input real slew);
-        real size, slewing;
+    // Share of a step of Y1 left after phase 2. Y1 slews until its remaining error is small
+    // enough for first-order settling at the loop's crossover to be slower than the slew rate.
+    function automatic real settling_error(input real step, input real tau, input real slew_rate);
+        real size, slewing_time;
         size = (step < 0.0) ? -step : step;
         if (size == 0.0) return 0.0;
-        if (size / tau <= slew) return $exp(-phase2_s / tau);
-        slewing = size / slew - tau;
-        if (slewing >= phase2_s) return 1.0 - slew * phase2_s / size;
-        return slew * tau / size * $exp(-(phase2_s - slewing) / tau);
+        if (size / tau <= slew_rate) return $exp(-phase2_s / tau);
+        slewing_time = size / slew_rate - tau;
+        if (slewing_time >= phase2_s) return 1.0 - slew_rate * phase2_s / size;
+        return slew_rate * tau / size * $exp(-(phase2_s - slewing_time) / tau);
     endfunction
 
     // load
@@ -239,7 +239,7 @@ module ilocap_model (
 
     // end of phase 2
     always @(posedge CLK) begin
-        real on_sns, packet, sigma, target, tau, slew, crossover;
+        real on_sns, packet, sigma, target, tau, slew_rate, crossover;
         real inverse_feedback, previous, weighted;
         if (in_reset) begin
             charge = 0.0;
@@ -266,8 +266,11 @@ module ilocap_model (
             if (on_sns < crossover_low_cx) crossover = crossover_low_hz;
             if (on_sns > crossover_high_cx) crossover = crossover_high_hz;
             tau = 1.0 / (2.0 * PI * crossover);
-            slew = slew_current / (y1_load + cint * on_sns / (cint + on_sns));
-            settle_loss = settling_error(packet / cint, tau, slew);
+
+            // Y1 slews at OTA1's smaller output current into its own load and Cint in series
+            // with SNS
+            slew_rate = slew_current / (y1_load + cint * on_sns / (cint + on_sns));
+            settle_loss = settling_error(packet / cint, tau, slew_rate);
             packet = packet * (1.0 - settle_loss);
 
             // Cint takes the packet less what SNS keeps. OTA1's output sits at its offset in

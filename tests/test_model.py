@@ -7,7 +7,7 @@ from ilocap.decimator import decimate
 from ilocap.measure import MeasureError
 from ilocap.model import (ParameterError, Parameters, bypass_filter, conversion_bits,
                           endpoint_inl, largest_magnitude, residuals, rms_deviation, search_code,
-                          summing_branch, vcm_resistors, vcm_variance)
+                          slew_current, summing_branch, vcm_resistors, vcm_variance)
 
 UNIT = 37e-15
 FIXED = 1.48e-12
@@ -93,6 +93,20 @@ def test_rms_deviation_is_about_the_mean():
         rms_deviation([1.0])
     with pytest.raises(MeasureError):
         rms_deviation([1.0, math.nan])
+
+
+def test_slew_current_is_the_smaller_magnitude():
+    assert slew_current(22.4e-6, -29.8e-6) == pytest.approx(22.4e-6)
+    assert slew_current(29.8e-6, -22.4e-6) == pytest.approx(22.4e-6)
+    assert slew_current(30e-6, -30e-6) == pytest.approx(30e-6)
+
+
+@pytest.mark.parametrize("source, sink", [(-22.4e-6, 29.8e-6), (22.4e-6, 29.8e-6),
+                                          (-22.4e-6, -29.8e-6), (0.0, -29.8e-6),
+                                          (math.nan, -29.8e-6), (22.4e-6, -math.inf)])
+def test_slew_current_refuses_a_wrong_sign_or_value(source, sink):
+    with pytest.raises(MeasureError):
+        slew_current(source, sink)
 
 
 # --- parameter file
