@@ -165,6 +165,20 @@ def rms_deviation(readings: Sequence[float]) -> float:
     return math.sqrt(sum((value - average) ** 2 for value in readings) / len(readings))
 
 
+def rms_uncertainty(readings: Sequence[float]) -> float:
+    """Standard error of rms_deviation, from the readings' own second and fourth moments.
+
+    The variance of the mean square is (m4 - m2^2) / n, and the rms moves by half its relative
+    error. For Gaussian readings this is rms / sqrt(2 n).
+    """
+    spread = rms_deviation(readings)
+    if spread == 0:
+        raise MeasureError("the readings do not spread")
+    average = sum(readings) / len(readings)
+    fourth = sum((value - average) ** 4 for value in readings) / len(readings)
+    return math.sqrt(max(fourth - spread ** 4, 0.0) / len(readings)) / (2 * spread)
+
+
 # --- block runs -------------------------------------------------------------------------------
 
 def cell_fields(netlist: str, cell: str) -> list[list[str]]:
@@ -433,8 +447,9 @@ def latch_trip(setup: Setup) -> float:
     return (low + high) / 2
 
 
-def extract(setup: Setup, bypass: bool = True) -> Parameters:
-    """Every model parameter from block runs at this corner and sample. With bypass set, the
+def extract(setup: Setup, noise: bool = True, bypass: bool = True) -> Parameters:
+    """Every model parameter from block runs at this corner and sample. Without noise, the
+    .noise runs are left out, and the file serves noiseless runs only. With bypass set, the
     per-cycle noise with int1's VCM filter bypassed is added under its own names."""
     netlist = setup.netlist.read_text()
     fixed, bits = capdac_bits(setup)
@@ -470,7 +485,7 @@ def extract(setup: Setup, bypass: bool = True) -> Parameters:
     branch = summing_branch(netlist, mim_density(netlist, fixed))
     trip = latch_trip(setup)
 
-    noise = {cx: cycle_noise(setup, cx, code) for cx, code in codes.items()}
+    noise = {cx: cycle_noise(setup, cx, code) for cx, code in codes.items()} if noise else {}
 
     values = {
         "vdd_v": setup.vdd,
@@ -499,6 +514,11 @@ def extract(setup: Setup, bypass: bool = True) -> Parameters:
     values["sum_c2_f"] = branch["sum_c2_f"]
     values["latch_trip_v"] = trip * branch["trip_scale"]
     values["ota1_offset_v"] = offset
+    seed = os.environ.get("SIGNOFF_SEED")
+    notes = [f"corner {setup.corner}" + (f", seed {seed}" if seed else "")]
+    if not noise:
+        return Parameters(values, notes + ["no noise figures: for noiseless runs only"])
+
     for name, cx in (("low", low_cx), ("high", high_cx)):
         values[f"noise_{name}_cx_f"] = cx
         values[f"noise_{name}_cycle_f"] = noise[cx][0]
@@ -516,9 +536,7 @@ def extract(setup: Setup, bypass: bool = True) -> Parameters:
         values["bypass_high_cycle_f"] = total
         values["bypass_vcm_high_cycle_f"] = charge_to_farad(
             math.sqrt(vcm_variance(variances, [])), setup.vdd)
-
-    seed = os.environ.get("SIGNOFF_SEED")
-    return Parameters(values, [f"corner {setup.corner}" + (f", seed {seed}" if seed else "")])
+    return Parameters(values, notes)
 
 
 # --- Icarus -----------------------------------------------------------------------------------

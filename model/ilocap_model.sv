@@ -215,14 +215,18 @@ module ilocap_model (
         latch_trip = lookup("latch_trip_v");
         ota1_offset = lookup("ota1_offset_v");
 
-        noise_low_cx = lookup("noise_low_cx_f");
-        noise_low_f = lookup("noise_low_cycle_f");
-        noise_high_cx = lookup("noise_high_cx_f");
-        noise_high_f = lookup("noise_high_cycle_f");
-
         if ($value$plusargs("cx=%f", given)) cx = given;
         if ($value$plusargs("seed=%d", seed)) ;
         if ($value$plusargs("noise=%d", switch_value)) noise_on = (switch_value != 0);
+
+        // a parameter file made for noiseless runs carries no noise figures
+        if (noise_on) begin
+            noise_low_cx = lookup("noise_low_cx_f");
+            noise_low_f = lookup("noise_low_cycle_f");
+            noise_high_cx = lookup("noise_high_cx_f");
+            noise_high_f = lookup("noise_high_cycle_f");
+        end
+
         build_curve();
         offset_error = input_error(ota1_offset);
         whole = capdac(8'hff);

@@ -1,4 +1,5 @@
 import math
+import random
 import shutil
 
 import pytest
@@ -6,8 +7,9 @@ import pytest
 from ilocap.decimator import decimate
 from ilocap.measure import MeasureError
 from ilocap.model import (ParameterError, Parameters, bypass_filter, conversion_bits,
-                          endpoint_inl, largest_magnitude, residuals, rms_deviation, search_code,
-                          slew_current, summing_branch, vcm_resistors, vcm_variance)
+                          endpoint_inl, largest_magnitude, residuals, rms_deviation,
+                          rms_uncertainty, search_code, slew_current, summing_branch,
+                          vcm_resistors, vcm_variance)
 
 UNIT = 37e-15
 FIXED = 1.48e-12
@@ -93,6 +95,25 @@ def test_rms_deviation_is_about_the_mean():
         rms_deviation([1.0])
     with pytest.raises(MeasureError):
         rms_deviation([1.0, math.nan])
+
+
+def test_rms_uncertainty_from_the_fourth_moment():
+    # rms sqrt(5); m4 = 41 and m2^2 = 25, so sqrt(16 / 4) / (2 sqrt(5))
+    assert rms_uncertainty([-3.0, -1.0, 1.0, 3.0]) == pytest.approx(1 / math.sqrt(5))
+    assert rms_uncertainty([-3e-18, -1e-18, 1e-18, 3e-18]) == pytest.approx(1e-18 / math.sqrt(5))
+    draw = random.Random(5)
+    readings = [draw.gauss(0.0, 30e-18) for _ in range(4000)]
+    expected = rms_deviation(readings) / math.sqrt(2 * len(readings))
+    assert rms_uncertainty(readings) == pytest.approx(expected, rel=0.1)
+
+
+def test_rms_uncertainty_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        rms_uncertainty([1.0])
+    with pytest.raises(MeasureError):
+        rms_uncertainty([1.0, 1.0, 1.0])
+    with pytest.raises(MeasureError):
+        rms_uncertainty([1.0, math.inf, 2.0])
 
 
 def test_slew_current_is_the_smaller_magnitude():
@@ -222,3 +243,16 @@ def test_search_finds_the_nearest_code(tmp_path, cx):
     path = write_params(tmp_path)
     code = search_code(path, cx, tmp_path)
     assert abs(cx - (FIXED + code * UNIT)) <= 0.6 * UNIT
+
+
+@needs_icarus
+def test_model_needs_noise_figures_only_with_noise_on(tmp_path):
+    values = ideal_values()
+    for name in ("noise_low_cx_f", "noise_low_cycle_f", "noise_high_cx_f", "noise_high_cycle_f"):
+        del values[name]
+    path = tmp_path / "quiet.params"
+    Parameters(values).write(path)
+    code = 203
+    assert len(conversion_bits(path, FIXED + code * UNIT, code, 8, tmp_path)) == 8
+    with pytest.raises(SystemExit):
+        conversion_bits(path, FIXED + code * UNIT, code, 8, tmp_path, seed=1)
