@@ -1,11 +1,11 @@
 // Start-up search of ilocap_cal around the real-number model, checked against its own count
+// and against the model's CX and CapDAC
 `timescale 1ns / 1ps
 
 module cal_tb;
 
     localparam int  TRIALS = 8;
     localparam int  COUNTED = 16;
-    localparam int  KEEP_MIN = 61;
     localparam int  SEARCH_CYCLES = 136;
     localparam int  LIMIT_CYCLES = 200;
     localparam int  HOLD_CYCLES = 40;
@@ -65,6 +65,15 @@ module cal_tb;
     int   noise = 0;
     real  cx_pf;
 
+    // The keep rule and the bound on CX - CZ come from the model's Cref and CapDAC, not from
+    // the logic's constants. The count S of d_0 to d_15, weighted 16 down to 1, reads CX - CZ
+    // as (2 S - 136) / 136 of Cref, so a bit is kept from the first count at or above minus half
+    // an LSB. One count (2 Cref / 136, 2.5 fF at typical) is the decision error, which the
+    // residual budget carries as 2.7 fF at the Cref of cap high.
+    int   keep_min;
+    real  full_count, lsb, decision_error, residual_bound;
+    real  worst_residual = 0.0;
+
     task automatic fail(input string message);
         failures++;
         if (shown < SHOWN) $display("failure: cx %.3f pF, noise %0d: %s", cx_pf, noise, message);
@@ -114,9 +123,9 @@ module cal_tb;
                     end
 
                     if (n == COUNTED - 1) begin
-                        if (weighted >= KEEP_MIN) decided[7 - trial] = 1'b1;
-                        if (weighted == KEEP_MIN - 1) below_threshold++;
-                        if (weighted == KEEP_MIN) at_threshold++;
+                        if (weighted >= keep_min) decided[7 - trial] = 1'b1;
+                        if (weighted == keep_min - 1) below_threshold++;
+                        if (weighted == keep_min) at_threshold++;
                         if (trial == TRIALS - 1) searching = 1'b0;
                     end
                 end
@@ -129,6 +138,7 @@ module cal_tb;
         logic previous_reset;
         logic [7:0] final_code;
         logic final_range;
+        real  residual;
 
         cx_pf = baseline_pf;
         shown = 0;
@@ -210,6 +220,17 @@ module cal_tb;
         if (baseline_pf >= 2.0 && baseline_pf <= 9.0 && final_range)
             fail($sformatf("RANGE set with CODE %0d inside the span", final_code));
 
+        // the final code against the nearest one for this CX, inside the CapDAC's span
+        residual = model.cx - model.capdac(final_code);
+        if (model.cx >= model.capdac(8'h00) - lsb / 2.0
+                && model.cx <= model.capdac(8'hff) + lsb / 2.0) begin
+            if (residual > residual_bound || residual < -residual_bound)
+                fail($sformatf("CX - CZ is %.2f fF at CODE %0d, beyond %.2f fF",
+                               residual * 1e15, final_code, residual_bound * 1e15));
+            if (residual > worst_residual || residual < -worst_residual)
+                worst_residual = (residual < 0.0) ? -residual : residual;
+        end
+
         // everything holds after DONE, with START high and then low
         for (cycle = 0; cycle < HOLD_CYCLES; cycle++) begin
             @(negedge clk);
@@ -218,7 +239,8 @@ module cal_tb;
             if (code !== final_code || done !== 1'b1 || range_flag !== final_range || int_rst !== 1'b0)
                 fail($sformatf("outputs moved %0d cycles after DONE", cycle + 1));
         end
-        $display("cx %.3f pF: code %0d, range %b", baseline_pf, final_code, final_range);
+        $display("cx %.3f pF: code %0d, range %b, CX - CZ %.2f fF", baseline_pf, final_code,
+                 final_range, residual * 1e15);
         if (shown > SHOWN) $display("failure: cx %.3f pF: %0d more", baseline_pf, shown - SHOWN);
     endtask
 
@@ -227,17 +249,25 @@ module cal_tb;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "cal_tb: no +params=FILE");
         if (!$value$plusargs("noise=%d", noise)) noise = 0;
         #0.002;
+        full_count = COUNTED * (COUNTED + 1) / 2.0;
+        lsb = model.cbit[0];
+        keep_min = $rtoi($ceil(full_count / 2.0 * (1.0 - lsb / (2.0 * model.cref))));
+        decision_error = 2.0 * model.cref / full_count;
+        residual_bound = lsb / 2.0 + decision_error;
+        $display("keep_min = %0d", keep_min);
         for (int index = 0; index < SPREAD; index++) search(spread_pf[index]);
         for (int index = 0; index < SWEEP; index++) search(SWEEP_START_PF + index * SWEEP_STEP_PF);
 
         // the keep rule's edge must have been met from both sides
-        $display("trials_at_%0d = %0d", KEEP_MIN - 1, below_threshold);
-        $display("trials_at_%0d = %0d", KEEP_MIN, at_threshold);
+        $display("trials_below_keep = %0d", below_threshold);
+        $display("trials_at_keep = %0d", at_threshold);
         if (below_threshold == 0 || at_threshold == 0) begin
             failures++;
             $display("failure: no trial ended with a count of %0d and another with %0d",
-                     KEEP_MIN - 1, KEEP_MIN);
+                     keep_min - 1, keep_min);
         end
+        $display("residual_worst_af = %0d", $rtoi(worst_residual * 1e18));
+        $display("residual_bound_af = %0d", $rtoi(residual_bound * 1e18));
         $display("failures = %0d", failures);
         $finish;
     end

@@ -59,10 +59,12 @@ def main() -> None:
     for noise in (0, 1):
         figures = simulate(workdir, search, [f"+params={PARAMS}", f"+noise={noise}",
                                              f"+seed={NOISE_SEED}"],
-                           ["failures", "trials_at_60", "trials_at_61"], f"cal_tb_noise{noise}.log")
+                           ["failures", "keep_min", "trials_below_keep", "trials_at_keep",
+                            "residual_worst_af", "residual_bound_af"], f"cal_tb_noise{noise}.log")
         failures += figures["failures"]
-        print(f"trials_at_60_noise{noise} = {figures['trials_at_60']}")
-        print(f"trials_at_61_noise{noise} = {figures['trials_at_61']}")
+        for name in ("keep_min", "trials_below_keep", "trials_at_keep", "residual_worst_af",
+                     "residual_bound_af"):
+            print(f"{name}_noise{noise} = {figures[name]}")
 
     print(f"failures = {failures}")
     print(f"unknowns = {reset_figures['unknowns']}")
