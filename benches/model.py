@@ -76,8 +76,9 @@ def main() -> None:
     # the .noise runs and the noise and INL conversions, which the corner runs make.
     seed = os.environ.get("SIGNOFF_SEED")
     if seed:
-        print(f"note: mismatch sample {seed} computes resid_ff only; noise, INL, VCM noise and "
-              "OTA1's output currents are judged at the corners, without mismatch")
+        print(f"note: mismatch sample {seed} computes resid_ff alone, for row residual_model; "
+              "the noise, INL and VCM figures and OTA1's output currents come from the corner "
+              "runs, where their rows are judged")
         params = extract(setup, noise=False)
         params.write(params_path)
         search_residual(params_path, params, workdir)
