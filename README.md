@@ -67,7 +67,11 @@ The step is the worse of two pairs of 100-cycle conversions, 2.00 to 2.04 pF and
 9.04 pF, each at the code nearest its lower baseline. OTA1's gain is its lowest over Y1 from
 0.13 VDD below to 0.125 VDD above VCMF, both baselines with their codes, with int2 and the latch
 as its load. The noise is an estimate from .noise, since ngspice has no periodic noise analysis.
-The model draws each cycle's noise from that estimate and reads the rms of 200 conversions.
+The model draws each cycle's noise from that estimate. In CI's run of 180b59f it read the rms
+of 200 conversions at each baseline, whose standard error is 5%. The model bench now reads 1250,
+which brings the standard error to 2%, and prints it beside the figure as noise_sigma_af: at tt
+it read 30.54 aF with 0.60 aF (`signoff sim signoff/ilocap.toml model --corner tt --samples 2`
+on commit 8e624ce), against 31.51 aF from the .noise estimate.
 Rows quant_*, noise_bench, capdac_steps, ota1_pm_phase1, residual_model_corners and vcm_noise*
 are the project's own. `signoff/int1.toml` also passed DRC (the kit's KLayout deck and Magic's
 full rules, zero errors) and LVS on the drawn int1, 43,428 um2 (233.9 by 185.7 um). All four
@@ -188,5 +192,20 @@ extracted search's last three minutes eight more runs started.
 In CI's run of ecd0c2b, where up to 14 runs shared the 8 cores, a conversion took 397 to 552 s
 and a search 600 to 1,544 s, and `.ci/run` took 46 minutes. The model and agreement benches
 took that to 56 minutes in the run of 180b59f. There a run of the model bench took 286 s of one
-core at tt. The seven cells hold 324 transistors, 136 of
-them in clkgen.
+core at tt.
+
+The model bench has since become cheaper per run. In the same `signoff sim` run on commit
+8e624ce, with other jobs sharing the machine, a corner run took 212 s of one core and a
+mismatch sample 164 s. The latch's trip search takes most of both.
+
+| Part of a model bench run | Corner | Mismatch sample |
+|---|---|---|
+| CapDAC, Cref, loads, offset and OTA1's output currents | 9 s | 11 s |
+| OTA1's gain table | 22 s | 25 s |
+| latch trip search | 136 s | 129 s |
+| .noise runs, with the VCM filter and bypassed | 16 s | left out |
+| Icarus, 2 x 1250 noisy conversions and 200 with the filter bypassed | 28 s | left out |
+| Icarus, INL and the 57 searches | 1 s | 1 s |
+
+A sample is judged on resid_ff alone (row residual_model), so it runs only what the search
+needs. The seven cells hold 324 transistors, 136 of them in clkgen.
