@@ -17,7 +17,7 @@ from ilocap.model import (Parameters, conversions, endpoint_inl, extract,  # noq
 from ilocap.noise import coi_factor  # noqa: E402
 
 CYCLES = 256
-# 1250 conversions put the rms within 2% (one standard error) of the model's own
+# 1250 conversions give the rms a standard error of 2%
 NOISE_CONVERSIONS = 1250
 BYPASSED_CONVERSIONS = 200
 NOISE_SEED = 1
