@@ -17,6 +17,8 @@ module ilocap_model (
     localparam int  CURVE_POINTS = 401;
     localparam real BS_DELAY_NS = 10.0;
     localparam real PI = 3.14159265358979;
+    localparam int  MAX_PASSES = 40;
+    localparam real SETTLED_V = 1e-12;
 
     // parameter file
     string names [0:MAX_PARAMETERS-1];
@@ -43,6 +45,10 @@ module ilocap_model (
     real curve_y [0:CURVE_POINTS-1];
     real curve_h [0:CURVE_POINTS-1];
     real curve_low, curve_high, slope_low, slope_high;
+    real offset_error;
+
+    // CapDAC at the present code and at full code
+    real selected, whole;
 
     // state
     real  charge = 0.0;
@@ -108,7 +114,7 @@ module ilocap_model (
     endfunction
 
     function automatic real sns_error(input real y);
-        return input_error(y + ota1_offset) - input_error(ota1_offset);
+        return input_error(y + ota1_offset) - offset_error;
     endfunction
 
     task automatic build_curve();
@@ -155,16 +161,16 @@ module ilocap_model (
         return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
     endfunction
 
-    // Share of a step of Y1 left after phase 2: slewing at the OTA's tail current, then
-    // first-order settling at the loop's crossover.
-    function automatic real settling_error(input real step, input real tau, input real slew);
-        real size, slewing;
+    // Share of a step of Y1 left after phase 2. Y1 slews until its remaining error is small
+    // enough for first-order settling at the loop's crossover to be slower than the slew rate.
+    function automatic real settling_error(input real step, input real tau, input real slew_rate);
+        real size, slewing_time;
         size = (step < 0.0) ? -step : step;
         if (size == 0.0) return 0.0;
-        if (size / tau <= slew) return $exp(-phase2_s / tau);
-        slewing = size / slew - tau;
-        if (slewing >= phase2_s) return 1.0 - slew * phase2_s / size;
-        return slew * tau / size * $exp(-(phase2_s - slewing) / tau);
+        if (size / tau <= slew_rate) return $exp(-phase2_s / tau);
+        slewing_time = size / slew_rate - tau;
+        if (slewing_time >= phase2_s) return 1.0 - slew_rate * phase2_s / size;
+        return slew_rate * tau / size * $exp(-(phase2_s - slewing_time) / tau);
     endfunction
 
     // load
@@ -209,16 +215,25 @@ module ilocap_model (
         latch_trip = lookup("latch_trip_v");
         ota1_offset = lookup("ota1_offset_v");
 
-        noise_low_cx = lookup("noise_low_cx_f");
-        noise_low_f = lookup("noise_low_cycle_f");
-        noise_high_cx = lookup("noise_high_cx_f");
-        noise_high_f = lookup("noise_high_cycle_f");
-
         if ($value$plusargs("cx=%f", given)) cx = given;
         if ($value$plusargs("seed=%d", seed)) ;
         if ($value$plusargs("noise=%d", switch_value)) noise_on = (switch_value != 0);
+
+        // a parameter file made for noiseless runs carries no noise figures
+        if (noise_on) begin
+            noise_low_cx = lookup("noise_low_cx_f");
+            noise_low_f = lookup("noise_low_cycle_f");
+            noise_high_cx = lookup("noise_high_cx_f");
+            noise_high_f = lookup("noise_high_cycle_f");
+        end
+
         build_curve();
+        offset_error = input_error(ota1_offset);
+        whole = capdac(8'hff);
+        selected = capdac(CODE);
     end
+
+    always @(CODE) selected = capdac(CODE);
 
     // RST seen at falling edges
     always @(negedge CLK) begin
@@ -228,8 +243,8 @@ module ilocap_model (
 
     // end of phase 2
     always @(posedge CLK) begin
-        real selected, whole, on_sns, packet, sigma, target, tau, slew, crossover;
-        real weighted;
+        real on_sns, packet, sigma, target, tau, slew_rate, crossover;
+        real inverse_feedback, previous, weighted;
         if (in_reset) begin
             charge = 0.0;
             y1 = 0.0;
@@ -238,8 +253,6 @@ module ilocap_model (
             decision = 1'b0;
         end else begin
             if (!(cx > 0.0)) $fatal(1, "ilocap_model: no sensor capacitance (+cx or cx)");
-            selected = capdac(CODE);
-            whole = capdac(8'hff);
             on_sns = cx + whole + cref + sns_other;
 
             // charge of phase 2: sensor up, CapDAC down, REF against the bit
@@ -257,16 +270,26 @@ module ilocap_model (
             if (on_sns < crossover_low_cx) crossover = crossover_low_hz;
             if (on_sns > crossover_high_cx) crossover = crossover_high_hz;
             tau = 1.0 / (2.0 * PI * crossover);
-            slew = slew_current / (y1_load + cint * on_sns / (cint + on_sns));
-            settle_loss = settling_error(packet / cint, tau, slew);
+
+            // Y1 slews at OTA1's smaller output current into its own load and Cint in series
+            // with SNS
+            slew_rate = slew_current / (y1_load + cint * on_sns / (cint + on_sns));
+            settle_loss = settling_error(packet / cint, tau, slew_rate);
             packet = packet * (1.0 - settle_loss);
 
             // Cint takes the packet less what SNS keeps. OTA1's output sits at its offset in
-            // phase 1, so SNS moves by the input error between that level and Y1's.
+            // phase 1, so SNS moves by the input error between that level and Y1's. Each pass
+            // shrinks Y1's error by about inverse_feedback / A, so a few passes settle it.
             target = -(charge + packet) / cint;
+            inverse_feedback = 1.0 + on_sns / cint;
             y1 = target;
-            for (int pass = 0; pass < 40; pass++)
-                y1 = clip(target - (1.0 + on_sns / cint) * sns_error(y1), vdd / 2.0);
+            for (int pass = 0; pass <= MAX_PASSES; pass++) begin
+                if (pass == MAX_PASSES)
+                    $fatal(1, "ilocap_model: Y1 has not settled after %0d passes", MAX_PASSES);
+                previous = y1;
+                y1 = clip(target - inverse_feedback * sns_error(y1), vdd / 2.0);
+                if (y1 - previous <= SETTLED_V && previous - y1 <= SETTLED_V) break;
+            end
             charge = charge + packet + on_sns * sns_error(y1);
             if (y1 == vdd / 2.0 || y1 == -vdd / 2.0) charge = -cint * y1;
 
