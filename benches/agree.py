@@ -25,7 +25,7 @@ def main() -> None:
     run_conversions(setup, runs, CYCLES)
     simulated = {name: decimate(finish_conversion(setup, name, CYCLES).bits) for name, _, _ in runs}
 
-    parameters = model.extract(setup, bypass=False)
+    parameters = model.extract(setup, noise=False, bypass=False)
     params_path = setup.workdir / "model.params"
     parameters.write(params_path)
     reference = cref(setup)

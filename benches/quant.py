@@ -40,7 +40,8 @@ def switch(name: str, one: str, other: str, gate: str, gate_bar: str) -> str:
             + mosfet(f"x{name}p", one, gate_bar, other, "vdd", "pfet_01v8", 2))
 
 
-def deck(setup: Setup, name: str, inputs: list[float], tied: bool = False) -> str:
+def deck(setup: Setup, name: str, inputs: list[float], tied: bool = False,
+         options: str = OPTIONS) -> str:
     """One run with a decision per entry of inputs, each the offset of the plates' source
     from VCM during that cycle's phase 2. With tied set, both latch inputs sit on VCM."""
     release = RESET_CYCLES * PERIOD + 0.1 * PERIOD
@@ -83,7 +84,7 @@ cexc plate 0 9p
 czd zd 0 11p
 cref ref 0 160f
 
-{OPTIONS}
+{options}
 .tran 0.1n {stop:.6e} 0 5n
 .control
 set num_threads=1
@@ -103,8 +104,9 @@ def decision_edges(setup: Setup, xs, clk, count: int) -> list[float]:
     return edges[:count + 1]
 
 
-def simulate(setup: Setup, name: str, inputs: list[float], tied: bool = False):
-    run_ngspice(setup, name, deck(setup, name, inputs, tied))
+def simulate(setup: Setup, name: str, inputs: list[float], tied: bool = False,
+             options: str = OPTIONS):
+    run_ngspice(setup, name, deck(setup, name, inputs, tied, options))
     xs, (clk, bs, outp, outn, supply) = read_wrdata(str(setup.workdir / f"{name}.txt"),
                                                      len(SAVED))
     edges = decision_edges(setup, xs, clk, len(inputs))
