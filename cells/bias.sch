@@ -63,7 +63,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 820 -230 820 -300 {}
 C {lab_pin.sym} 780 -200 0 0 {name=l3 sig_type=std_logic lab=IBIAS}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 200 0 0 {name=MDNC L=2.5 W=1 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 800 200 0 0 {name=MDNC L=2.2 W=1 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -77,7 +77,7 @@ N 820 40 900 40 {}
 N 900 40 900 70 {}
 N 900 130 900 300 {}
 N 820 -40 980 -40 {}
-T {L 2.5 sets int1's folding nodes} 840 230 0 0 0.2 0.2 {}
+T {L 2.2 sets int1's folding nodes} 840 230 0 0 0.2 0.2 {}
 T {for Y1's lower swing when hot} 840 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 1100 200 0 0 {name=MLEGPC L=1 W=1 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

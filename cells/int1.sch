@@ -68,7 +68,7 @@ N 460 -500 520 -500 {}
 N 460 -380 520 -380 {}
 C {lab_pin.sym} 520 -380 0 1 {name=l3 sig_type=std_logic lab=TBF}
 T {6 uA} 600 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 540 -100 0 0 {name=MND L=2 W=2.67 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 540 -100 0 0 {name=MND L=2 W=6.8 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,8 +82,8 @@ N 560 -70 560 -10 {}
 C {lab_pin.sym} 540 20 0 0 {name=l5 sig_type=std_logic lab=VSS}
 N 560 50 560 200 {}
 C {lab_wire.sym} 560 -40 0 0 {name=l6 lab=NS}
-T {sink replica at 1/12:} 600 -60 0 0 0.2 0.2 {}
-T {W 2.67, 96 um of poly} 600 -40 0 0 0.2 0.2 {}
+T {sink replica, 96 um of poly:} 600 -60 0 0 0.2 0.2 {}
+T {W 6.8 sets 9 uA per cascode} 600 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 -260 3 0 {name=RFNB W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 560 -260 610 -260 {}
 C {lab_pin.sym} 640 -240 3 1 {name=l7 sig_type=std_logic lab=VSS}
@@ -114,7 +114,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1000 -240 0 1 {name=MNCA L=3 W=33 nf=3 body=VSS 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 1000 -60 0 1 {name=MSINKA L=2 W=32 nf=4 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 -60 0 1 {name=MSINKA L=2 W=96 nf=12 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -144,7 +144,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1600 -240 0 0 {name=MNCB L=3 W=33 nf=3 body=VSS 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 1600 -60 0 0 {name=MSINKB L=2 W=32 nf=4 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1600 -60 0 0 {name=MSINKB L=2 W=96 nf=12 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -197,9 +197,11 @@ N 1380 -150 1620 -150 {}
 T {mirror: low gm at 10 uA,} 1720 -540 0 0 0.2 0.2 {}
 T {pole near 100 MHz} 1720 -520 0 0 0.2 0.2 {}
 T {cascodes: 10 uA, long for ro} 1120 -110 0 0 0.2 0.2 {}
-T {sinks 66 uA, degenerated:} 1120 30 0 0 0.2 0.2 {}
-T {2.1 k carries 0.15 V, so the} 1120 50 0 0 0.2 0.2 {}
+T {sinks 65 uA, degenerated:} 1120 30 0 0 0.2 0.2 {}
+T {2.1 k carries 0.14 V, so the} 1120 50 0 0 0.2 0.2 {}
 T {sink noise is 4kT I/V, no flicker} 1120 70 0 0 0.2 0.2 {}
+T {wide for a low Vdsat, so the} 1120 90 0 0 0.2 0.2 {}
+T {folding node can sit low hot} 1120 110 0 0 0.2 0.2 {}
 T {112 uA, 60 mV past} 1330 -470 0 0 0.2 0.2 {}
 T {Vdsat at ss_cold} 1330 -450 0 0 0.2 0.2 {}
 T {weak inversion for gm,} 1120 -200 0 0 0.2 0.2 {}

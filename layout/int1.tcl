@@ -12,12 +12,12 @@ set devices {
     MCTB    {pfet_01v8       60     15    4    VDD    TBF    VDD}
     MLEG    {nfet_01v8       1      1     1    TB     VBN    VSS}
     MNLEG   {pfet_01v8       15.3   1     1    NBD    TBF    VDD}
-    MND     {nfet_01v8       2.67   2     1    NBD    NBD    NS}
+    MND     {nfet_01v8       6.8    2     1    NBD    NBD    NS}
     MCNB    {nfet_01v8       60     15    4    VSS    NB     VSS}
     MINA    {pfet_01v8_lvt   240    1     24   FA     VCMF   TAIL}
     MINB    {pfet_01v8_lvt   240    1     24   FB     SNS    TAIL}
-    MSINKA  {nfet_01v8       32     2     4    FA     NB     SA}
-    MSINKB  {nfet_01v8       32     2     4    FB     NB     SB}
+    MSINKA  {nfet_01v8       96     2     12   FA     NB     SA}
+    MSINKB  {nfet_01v8       96     2     12   FB     NB     SB}
     MNCA    {nfet_01v8       33     3     3    MIR    VBNC   FA}
     MNCB    {nfet_01v8       33     3     3    Y1     VBNC   FB}
     MPCA    {pfet_01v8_lvt   72     2     6    MIR    VBPC   PA}
@@ -74,7 +74,7 @@ set ota {
     cascp    VDD    {A MPCA 3 B MPCB 3}            {ABBA}                {}
     pair     TAIL   {A MINA 6 B MINB 6}            {dABBAd dBAABd}       {TAIL 2}
     cascn    VSS    {A MNCA 1 B MNCB 1}            {ABBAAB}              {}
-    sink     VSS    {A MSINKA 2 B MSINKB 2}        {ABBA}                {}
+    sink     VSS    {A MSINKA 3 B MSINKB 3}        {ABBA BAAB}           {}
     degen    VSS    {RSA RSB}                      {}                    {}
     diode    VSS    {A MND 1}                      {A}                   {}
     leg      VSS    {A MLEG 1}                     {A}                   {}
