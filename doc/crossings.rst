@@ -8,6 +8,10 @@ three sign-off corners do not reach. int1 is simulated from its extracted layout
 every other cell from its schematic. The step bench stands for clkgen and the driver.
 A figure marked missed is listed in ``signoff/pending``.
 
+The loop1 rows were run again, one crossing at a time, after OTA1's sinks were widened and
+bias's VBNC diode went to L 2.2 (``doc/failures/int1-gain-crossing.md``). The other rows
+come from the runs before that change.
+
 .. list-table::
    :header-rows: 1
 
@@ -19,52 +23,52 @@ A figure marked missed is listed in ``signoff/pending``.
    * - loop1
      - ota1_gain
      - ss, 70 C, 1.62 V, res and cap high
-     - 68.2327 dB
-     - missed
+     - 73.8342 dB
+     - met
    * - loop1
      - ota1_gain
      - ff, 70 C, 1.62 V, res and cap low
-     - 70.7856 dB
+     - 74.8058 dB
      - met
    * - loop1
      - ota1_gain
      - ff, 0 C, 1.98 V, res and cap low
-     - 76.5321 dB
+     - 79.5726 dB
      - met
    * - loop1
      - ota1_gain
      - ss, 0 C, 1.62 V, res and cap low
-     - 74.6564 dB
+     - 77.2286 dB
      - met
    * - loop1
      - ota1_gain
      - ff, 70 C, 1.98 V, res and cap high
-     - 72.9405 dB
+     - 77.0093 dB
      - met
    * - loop1
      - ota1_pm
      - ss, 70 C, 1.62 V, res and cap high
-     - 82.0448 deg
+     - 80.2961 deg
      - met
    * - loop1
      - ota1_pm
      - ff, 70 C, 1.62 V, res and cap low
-     - 78.9969 deg
+     - 77.8407 deg
      - met
    * - loop1
      - ota1_pm
      - ff, 0 C, 1.98 V, res and cap low
-     - 80.7079 deg
+     - 78.6714 deg
      - met
    * - loop1
      - ota1_pm
      - ss, 0 C, 1.62 V, res and cap low
-     - 72.7533 deg
+     - 71.1373 deg
      - met
    * - loop1
      - ota1_pm
      - ff, 70 C, 1.98 V, res and cap high
-     - 81.4298 deg
+     - 79.6654 deg
      - met
    * - loop1_phase1
      - ota1_pm_phase1

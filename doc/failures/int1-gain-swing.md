@@ -9,5 +9,5 @@ with it, so the loop's coefficients are unchanged), and the VBNC diode went to L
 the folding nodes at 0.38 V at ss_cold. OTA1's gain is now at least 71.7 dB for Y1 within
 0.15 VDD of VCMF at all three corners.
 
-The crossing runs later moved the VBNC diode to L=2.5 and the VBPC diode to L=1.5
-(int1-gain-crossing.md).
+The crossing runs later moved the VBNC diode to L=2.5 and the VBPC diode to L=1.5, and then
+the VBNC diode to L=2.2 with sinks three times wider (int1-gain-crossing.md).
