@@ -196,7 +196,7 @@ N 1380 -230 1380 -150 {}
 N 1380 -150 1620 -150 {}
 T {mirror: low gm at 10 uA,} 1720 -540 0 0 0.2 0.2 {}
 T {pole near 100 MHz} 1720 -520 0 0 0.2 0.2 {}
-T {cascodes: 10 uA, long for ro} 1120 -110 0 0 0.2 0.2 {}
+T {cascodes: 9 uA, long for ro} 1120 -110 0 0 0.2 0.2 {}
 T {sinks 65 uA, degenerated:} 1120 30 0 0 0.2 0.2 {}
 T {2.1 k carries 0.14 V, so the} 1120 50 0 0 0.2 0.2 {}
 T {sink noise is 4kT I/V, no flicker} 1120 70 0 0 0.2 0.2 {}

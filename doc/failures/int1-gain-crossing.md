@@ -85,3 +85,5 @@ tt,ss_cold,ff_hot` gave ota1_pm_phase1 77.9, 78.5 and 74.4 deg, ota2_pm 76.8, 78
 70.0 deg and noise_bench 32.0, 33.1 and 32.1 aF. `signoff run signoff/int1.toml` passed with
 int1_ota_gain 80.2, 79.4 and 80.1 dB and int1_ota_pm 84.2, 71.4 and 84.5 deg. The drawn int1
 grew from 43,428 to 46,697 um2 (233.9 by 199.7 um), because the sinks take two rows now.
+`signoff sim signoff/ilocap.toml step --corner tt -j 2` converted the 40 fF step within
++0.087% (9 pF) and -0.079% (2 pF), with idd at 260.0 uA.
