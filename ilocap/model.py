@@ -13,7 +13,6 @@ from pathlib import Path
 
 from ilocap.bench import (CODE_BITS, ROOT, Setup, bias_lines, capdac_bits, check_full_scale,
                           cref, model_instances, run_ngspice, subcircuit_lines)
-from ilocap.conversion import TRANSIENT_OPTIONS
 from ilocap.loops import BASELINES, neighbours, ota1_deck, parse_points, safe_name
 from ilocap.measure import MeasureError, capdac_capacitance, nearest_code, parse_figures
 from ilocap.noise import charge_to_farad, sources_variance
@@ -35,12 +34,6 @@ GAIN_LEVELS = 9
 # rounds of the latch's trip search: 80 mV, then 16, 3.2 and 0.64 mV wide
 TRIP_ROUNDS = 3
 TRIP_SHIFTS = 2
-# The first round only narrows 80 mV to 16, so it keeps ngspice's default tolerances, whose
-# trip point lies within about 1.3 mV of the tight one. The later rounds take reltol 1e-5,
-# which scatters the trip point by 20 to 40 uV, against 0.64 mV of the last bracket, at half
-# the cost of the quantizer bench's own 1e-6.
-COARSE_OPTIONS = TRANSIENT_OPTIONS
-FINE_OPTIONS = TRANSIENT_OPTIONS + " reltol=1e-5 vntol=1e-9 abstol=1e-14"
 INPUT_MODEL = "pfet_01v8_lvt"
 # SNS's distance from VCMF in the slew runs, enough to steer OTA1's whole tail to one side
 SLEW_DRIVE_V = 0.3
@@ -434,13 +427,16 @@ def bypass_filter(netlist: str) -> str:
 def latch_trip(setup: Setup) -> float:
     """The quantizer's trip point from the quantizer bench's decks. The first bracket moves
     along by its own width while every probe reads the same, since a mismatch sample can put
-    the trip point outside it."""
+    the trip point outside it. The model needs the trip point to well under a millivolt, not to
+    the bench's few microvolts, so the first round runs at default tolerances and the later
+    ones at the bench's medium ones, whose 20 to 40 uV of scatter is small against the last
+    bracket of 640 uV."""
     low, high = quant_bench.START_BRACKET
     for attempt in range(TRIP_SHIFTS + 1):
         step = (high - low) / (quant_bench.PROBES + 1)
         probes = [low + step * index for index in range(quant_bench.PROBES + 2)]
         *_, bits = quant_bench.simulate(setup, f"trip0_{attempt}", probes,
-                                        options=COARSE_OPTIONS)
+                                        options=quant_bench.COARSE_OPTIONS)
         if len(set(bits)) > 1 or attempt == TRIP_SHIFTS:
             break
         width = high - low
@@ -450,7 +446,7 @@ def latch_trip(setup: Setup) -> float:
         step = (high - low) / (quant_bench.PROBES + 1)
         probes = [low + step * (index + 1) for index in range(quant_bench.PROBES)]
         *_, bits = quant_bench.simulate(setup, f"trip{round_number}", probes,
-                                        options=FINE_OPTIONS)
+                                        options=quant_bench.MEDIUM_OPTIONS)
         low, high = quant_bench.next_bracket([low] + probes + [high],
                                              [True] + [bit == 1 for bit in bits] + [False])
     return (low + high) / 2
