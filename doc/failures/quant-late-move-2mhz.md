@@ -10,3 +10,10 @@ The cause is not found yet. The step deck saves only BS, so the latch outputs, t
 detectors and the SR inputs around that edge are not known. The case is listed in
 signoff/pending. It is a stretch condition (the step_2mhz row gates nothing), but a late BS at
 any clock is the failure that the quantizer's redesign was meant to remove.
+
+A later run points at the solver. With trtol raised from 7 to 14 in the transient decks, the
+2 MHz run at tt failed the same way in its 2.00 pF conversion: BS moved 2.3 ns after the falling
+edges at 9.5 and 10.5 us. With trtol at 7 BS held there, and at 1 MHz it held up to trtol 14
+(doc/failures/ci-cpu-time.md). The move therefore follows the time step control, either as a
+numerical artefact or as a state near the precharge that the solver can tip either way. That run
+did not save the latch's nodes either, so the two cannot be told apart yet.
