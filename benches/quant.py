@@ -25,11 +25,10 @@ BALANCED_CYCLES = 4
 # The decisions of the last run are therefore judged against the best single trip point within
 # TRIP_WINDOW of the one that the search found.
 OPTIONS = ".options reltol=1e-6 vntol=1e-9 abstol=1e-14"
-# The first three rounds narrow the bracket to 16 mV, 3.2 mV and 640 uV, far wider than their
-# scatter, so they run at looser tolerances, in about a tenth and a half of the time.
+# Looser tolerances for callers that need the trip point to a millivolt or so. They can misjudge a
+# probe within about that distance of the trip point, so this bench never uses them.
 COARSE_OPTIONS = TRANSIENT_OPTIONS
 MEDIUM_OPTIONS = TRANSIENT_OPTIONS + " reltol=1e-5 vntol=1e-9 abstol=1e-14"
-ROUND_OPTIONS = {0: COARSE_OPTIONS, 1: MEDIUM_OPTIONS, 2: MEDIUM_OPTIONS}
 TRIP_WINDOW = 50e-6
 SAVED = ("v(clk)", "v(bs)", "v(xquant.outp)", "v(xquant.outn)", "i(vddq)")
 
@@ -128,15 +127,14 @@ def trip_point(setup: Setup) -> float:
     low, high = START_BRACKET
     step = (high - low) / (PROBES + 1)
     probes = [low + step * index for index in range(PROBES + 2)]
-    *_, bits = simulate(setup, "search0", probes, options=ROUND_OPTIONS[0])
+    *_, bits = simulate(setup, "search0", probes)
     low, high = next_bracket(probes, [bit == 1 for bit in bits])
 
     # the ends of the bracket are decided already
     for round_number in range(1, ROUNDS):
         step = (high - low) / (PROBES + 1)
         probes = [low + step * (index + 1) for index in range(PROBES)]
-        *_, bits = simulate(setup, f"search{round_number}", probes,
-                            options=ROUND_OPTIONS.get(round_number, OPTIONS))
+        *_, bits = simulate(setup, f"search{round_number}", probes)
         low, high = next_bracket([low] + probes + [high],
                                  [True] + [bit == 1 for bit in bits] + [False])
     return (low + high) / 2

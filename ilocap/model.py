@@ -427,10 +427,10 @@ def bypass_filter(netlist: str) -> str:
 def latch_trip(setup: Setup) -> float:
     """The quantizer's trip point from the quantizer bench's decks. The first bracket moves
     along by its own width while every probe reads the same, since a mismatch sample can put
-    the trip point outside it. The model needs the trip point to well under a millivolt, not to
-    the bench's few microvolts, so the first round runs at default tolerances and the later
-    ones at the bench's medium ones, whose 20 to 40 uV of scatter is small against the last
-    bracket of 640 uV."""
+    the trip point outside it. The model needs the trip point to a millivolt or so, not to the
+    bench's few microvolts, so the first round runs at default tolerances and the later ones at
+    the bench's medium ones. A first-round probe within about a millivolt of the trip point can
+    be misjudged, and the trip point then ends at that probe, no further off."""
     low, high = quant_bench.START_BRACKET
     for attempt in range(TRIP_SHIFTS + 1):
         step = (high - low) / (quant_bench.PROBES + 1)
