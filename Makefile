@@ -49,32 +49,21 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "=== signoff run $$config"; signoff run $$config || exit 1; done
 
-# int1 drawn in Magic from the kit's generators
+# int1 and capdac drawn in Magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: layout
 layout: build/layout/int1.gds build/layout/capdac.gds
 
 # Magic exits with 0 even when the script fails, so the GDS must be new.
-build/layout/int1.gds: layout/int1.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl </dev/null
-	@test -s $@ || { echo "layout/int1.tcl wrote no $@" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "$< wrote no $@" >&2; exit 1; }
 
-# the picture in doc/ is committed, so it is only remade on request
-doc/int1_layout.png: build/layout/int1.gds layout/png.py
-	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ \
-	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
-
-# the CapDAC's unit array and drive gates, painted from layers and the kit's generators
-build/layout/capdac.gds: layout/capdac.tcl layout/draw.tcl
-	@mkdir -p $(@D)
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/capdac.tcl </dev/null
-	@test -s $@ || { echo "layout/capdac.tcl wrote no $@" >&2; exit 1; }
-
-doc/capdac_layout.png: build/layout/capdac.gds layout/png.py
+# the pictures in doc/ are committed, so they are only remade on request
+doc/%_layout.png: build/layout/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@ \
 	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 
