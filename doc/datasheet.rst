@@ -194,7 +194,7 @@ Electrical characteristics
 
 .. characteristics start
 
-The figures below come from ``.ci/run`` on a clean clone of commit 180b59f. Typical is the
+The figures below come from ``.ci/run`` on a clean clone of commit aab1b1d. Typical is the
 tt corner, and minimum and maximum are taken over every corner and mismatch sample that
 gave a figure. Limits are the specification's, and the project's own where the
 specification sets none. A stretch limit gates nothing. The energy per conversion is
@@ -219,15 +219,15 @@ computed from the supply current at tt, not measured.
      - 190.2
      - fF
      - none
-     - transistors, int1 extracted
+     - transistors, capdac and int1 extracted
    * - Step error, 2.00 pF
      - 40 fF step against 40 fF / Cref, two 100-cycle conversions at the code nearest 2.00 pF, CLK 1 MHz
-     - +0.039
-     - +0.087
-     - +0.350
+     - -0.106
+     - -0.079
+     - +0.538
      - %
      - within ±1
-     - transistors, int1 extracted
+     - transistors, capdac and int1 extracted
    * - Step error, 9.00 pF
      - as above, at the code nearest 9.00 pF
      - -0.079
@@ -235,47 +235,47 @@ computed from the supply current at tt, not measured.
      - +0.538
      - %
      - within ±1
-     - transistors, int1 extracted
+     - transistors, capdac and int1 extracted
    * - Step error, CLK 2 MHz
-     - worse of 2.00 and 9.00 pF (ff_hot gave no figure)
-     - -0.079
-     - -0.079
-     - +0.914
+     - worse of 2.00 and 9.00 pF
+     - -0.106
+     - +0.087
+     - +1.291
      - %
-     - stretch within ±1
-     - transistors, int1 extracted
+     - stretch within ±1 (missed)
+     - transistors, capdac and int1 extracted
    * - OTA1 DC gain
      - phase-2 loop, CX 2 and 9 pF, lowest over Y1's span
-     - 73.6
-     - 74.9
-     - 75.2
+     - 77.0
+     - 78.4
+     - 78.4
      - dB
      - at least 70
-     - transistors, int1 extracted
+     - transistors, capdac and int1 extracted
    * - OTA1 phase margin
      - phase-2 loop, worse of CX 2 and 9 pF
-     - 76.0
-     - 81.9
-     - 81.9
+     - 74.5
+     - 80.3
+     - 80.3
      - deg
      - at least 55
-     - transistors, int1 extracted
+     - transistors, capdac and int1 extracted
    * - OTA1 phase margin, phase 1
      - unity-gain loop into SNS
-     - 76.0
-     - 80.2
-     - 80.9
+     - 75.1
+     - 78.2
+     - 78.8
      - deg
      - at least 55
-     - transistors, int1 extracted
+     - transistors, capdac and int1 extracted
    * - OTA2 phase margin
      - both loop states, worse of CX 2 and 9 pF
-     - 69.8
-     - 76.6
-     - 77.6
+     - 70.0
+     - 76.8
+     - 78.0
      - deg
      - at least 55
-     - transistors, int1 extracted
+     - transistors, capdac and int1 extracted
    * - Quantizer resolution time
      - rising CLK edge to a complete decision, inputs from 1 mV down to 0
      - 5.5
@@ -286,60 +286,60 @@ computed from the supply current at tt, not measured.
      - schematic
    * - CapDAC LSB
      - one unit, AC run
-     - 31.47
-     - 36.98
-     - 43.07
+     - 33.86
+     - 39.36
+     - 45.46
      - fF
      - none
-     - schematic
+     - transistors, capdac extracted
    * - CapDAC code steps
      - largest over smallest step
-     - 1.00000
-     - 1.00001
-     - 1.00003
+     - 1.00939
+     - 1.01089
+     - 1.01269
      - -
      - at most 1.1
-     - schematic
+     - transistors, capdac extracted
    * - Residual after the search, 2.0 pF
      - CX - CZ at the final code (4 mismatch samples at tt included)
-     - -14.3
-     - +3.1
-     - +18.6
+     - -7.4
+     - -7.1
+     - +2.9
      - fF
      - within ±40
-     - transistors, int1 extracted
+     - transistors, capdac and int1 extracted
    * - Residual after the search, 9.0 pF
      - CX - CZ at the final code (4 mismatch samples at tt included)
-     - -2.6
-     - +13.9
-     - +15.0
+     - -12.6
+     - -11.5
+     - +1.7
      - fF
      - within ±40
-     - transistors, int1 extracted
+     - transistors, capdac and int1 extracted
    * - Residual after the search, 2 to 9 pF
      - largest magnitude of CX - CZ over the sweep (10 mismatch samples at tt included)
-     - 16.1
-     - 18.9
-     - 22.0
+     - 16.7
+     - 18.7
+     - 23.3
      - fF
      - at most 40
      - model
    * - Noise per 256-cycle conversion
      - worse of CX 2.0 and 9.0 pF, estimate from .noise
-     - 29.4
-     - 29.4
-     - 30.7
+     - 31.9
+     - 32.0
+     - 32.7
      - aF rms
      - at most 50, stretch at most 25 (missed)
      - model
    * - Noise per 256-cycle conversion
      - worse of CX 2.0 and 9.0 pF, static-phase .noise estimate
-     - 31.5
-     - 31.5
-     - 32.7
+     - 32.6
+     - 32.6
+     - 33.7
      - aF rms
      - at most 50
-     - transistors, int1 extracted
+     - transistors, capdac and int1 extracted
    * - INL
      - over ±80 fF, endpoint-corrected, untrimmed
      - 0.006
@@ -355,23 +355,23 @@ computed from the supply current at tt, not measured.
      - 0.226
      - fF
      - at most 0.5
-     - model against transistors, int1 extracted
+     - model against transistors, capdac and int1 extracted
    * - Supply current
      - largest of the step's four conversions, CLK 1 MHz
-     - 250.9
-     - 260.8
-     - 271.1
+     - 250.2
+     - 261.7
+     - 273.3
      - uA
      - at most 360 at tt
-     - transistors, int1 extracted
+     - transistors, capdac and int1 extracted
    * - Energy per conversion
      - 256 cycles at 1 MHz, idd times VDD at tt (computed)
-     - 120.2
-     - 120.2
-     - 120.2
+     - 120.6
+     - 120.6
+     - 120.6
      - nJ
      - none
-     - transistors, int1 extracted
+     - transistors, capdac and int1 extracted
    * - Start-up logic bench
      - failed checks around the model
      - 0

@@ -22,81 +22,85 @@ cancels the baseline.
 
 ## Results
 
-The figures below come from `make test` run by `.ci/run` on a clean clone of commit 180b59f,
-at the corner of each column. Its circuits are those of commit ecd0c2b, whose CI run gave the
-same transistor figures. In those runs int1 is its extracted layout (capacitance only) and
-every other cell its schematic, with junction areas and estimated wire loads. The schematic
-lines of the rows that the specification holds on an extracted core come from
-`signoff sim signoff/ilocap.toml step --corner tt,ss_cold,ff_hot --schematic` and the same for
-loop1, run on commit 973666a, which has the same circuits.
+The figures below come from `make test`, run by `.ci/run` on a clean clone of commit aab1b1d
+with an empty HOME, at the corner of each column. In those runs int1 and capdac are their
+extracted layouts (capacitance only) and every other cell its schematic, with junction areas and
+estimated wire loads. All three configurations ended with SIGNOFF PASS. The schematic lines
+that earlier versions of this table gave beside the extracted ones came from circuits that have
+since changed, and they were not run again.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| step, worse of 2 and 9 pF | within 1% | extracted int1 | +0.09% | +0.54% | +0.19% |
-| | | schematic | +0.11% | +0.48% | -0.09% |
-| step_2mhz (stretch) | within 1% | extracted int1 | -0.08% | +0.91% | not measured (BS moved late, see pending) |
-| ota1_gain, lowest over Y1's span | at least 70 dB | extracted int1 | 74.9 dB | 73.6 dB | 75.2 dB |
-| | | schematic | 75.6 dB | 74.7 dB | 75.8 dB |
-| ota1_pm, phase-2 loop, worst baseline | at least 55 deg | extracted int1 | 81.9 deg | 76.0 deg | 79.2 deg |
-| | | schematic | 82.9 deg | 78.3 deg | 79.8 deg |
-| ota1_pm_phase1, unity-gain loop | at least 55 deg | extracted int1 | 80.2 deg | 80.9 deg | 76.0 deg |
-| ota2_pm, both loop states | at least 55 deg | extracted int1 | 76.6 deg | 77.6 deg | 69.8 deg |
-| residual at 2.0 pF | within 40 fF | extracted int1 | +3.1 fF | +18.6 fF | -14.3 fF |
-| residual at 9.0 pF | within 40 fF | extracted int1 | +13.9 fF | -2.6 fF | -1.6 fF |
-| residual_mismatch, 4 samples at 2.0 and 9.0 pF | within 40 fF | extracted int1 | +2.7 to +15.0 fF | | |
-| idd, supply current | at most 360 uA | extracted int1 | 260.8 uA | | |
-| noise_bench, per 256-cycle conversion, estimate from .noise | at most 50 aF | extracted int1 | 31.5 aF | 32.7 aF | 31.6 aF |
+| step, worse of 2 and 9 pF | within 1% | extracted int1 and capdac | -0.08% | +0.54% | -0.11% |
+| step_2mhz (stretch) | within 1% | extracted int1 and capdac | +0.09% | +1.29% | -0.11% |
+| ota1_gain, lowest over Y1's span | at least 70 dB | extracted int1 and capdac | 78.4 dB | 77.0 dB | 78.3 dB |
+| ota1_pm, phase-2 loop, worst baseline | at least 55 deg | extracted int1 and capdac | 80.3 deg | 74.5 deg | 78.5 deg |
+| ota1_pm_phase1, unity-gain loop | at least 55 deg | extracted int1 and capdac | 78.2 deg | 78.8 deg | 75.1 deg |
+| ota2_pm, both loop states | at least 55 deg | extracted int1 and capdac | 76.8 deg | 78.0 deg | 70.0 deg |
+| residual at 2.0 pF | within 40 fF | extracted int1 and capdac | -7.1 fF | +0.3 fF | +2.9 fF |
+| residual at 9.0 pF | within 40 fF | extracted int1 and capdac | -11.5 fF | +1.7 fF | -2.9 fF |
+| residual_mismatch, 4 samples at 2.0 and 9.0 pF | within 40 fF | extracted int1 and capdac | -12.6 to -6.2 fF | | |
+| idd, supply current | at most 360 uA | extracted int1 and capdac | 261.7 uA | | |
+| noise_bench, per 256-cycle conversion, estimate from .noise | at most 50 aF | extracted int1 and capdac | 32.6 aF | 33.7 aF | 32.9 aF |
 | quant_resolve, 1 mV down to zero | at most 20 ns | schematic | 7.4 ns | 13.8 ns | 5.5 ns |
-| quant_late_moves and quant_wrong_bits | 0 | schematic | 0 | 0 | 0 |
-| capdac_steps, largest over smallest code step | at most 1.1 | schematic | 1.00001 | 1.00003 | 1.00000 |
-| noise, per 256-cycle conversion | at most 50 aF | model | 29.4 aF | 30.7 aF | 29.6 aF |
-| noise_25af (stretch) | at most 25 aF | model | missed, see pending | | |
-| inl, over +-80 fF, endpoint-corrected | at most 0.2 fF | model | 0.0083 fF | 0.0065 fF | 0.0073 fF |
-| residual_model, 2 to 9 pF, 10 mismatch samples at tt | within 40 fF | model | 18.4 to 21.4 fF | | |
-| residual_model_corners, 2 to 9 pF | at most 30 fF | model | | 22.0 fF | 16.1 fF |
-| vcm_noise, VCM's share at 9 pF | at most 10 aF | model | 8.8 aF | 8.7 aF | 9.4 aF |
-| vcm_noise_bypassed, VCM filter bypassed | at least 30 aF | model | 42.9 aF | 47.9 aF | 38.9 aF |
-| agreement, model against transistors on the step | at most 0.5 fF | model, extracted int1 | 0.000 fF | 0.226 fF | 0.117 fF |
+| quant_late_moves | 0 | schematic | 0 | 0 | 0 |
+| quant_wrong_bits | 0 | schematic | 0 | 0 | 0 |
+| capdac_steps, largest over smallest code step | at most 1.1 | extracted capdac | 1.0109 | 1.0094 | 1.0127 |
+| noise, per 256-cycle conversion | at most 50 aF | model | 32.0 aF | 32.7 aF | 31.9 aF |
+| noise_25af (stretch) | at most 25 aF | model | 32.0 aF | 32.7 aF | 31.9 aF |
+| inl, over +-80 fF, endpoint-corrected | at most 0.2 fF | model | 0.0077 fF | 0.0058 fF | 0.0056 fF |
+| residual_model, 2 to 9 pF, 10 mismatch samples at tt | within 40 fF | model | 18.8 to 21.4 fF | | |
+| residual_model_corners, 2 to 9 pF | at most 30 fF | model | | 23.3 fF | 16.7 fF |
+| vcm_noise, VCM's share at 9 pF | at most 10 aF | model | 9.13 aF | 8.95 aF | 9.74 aF |
+| vcm_noise_bypassed, VCM filter bypassed | at least 30 aF | model | 44.7 aF | 49.8 aF | 40.6 aF |
+| agreement, model against transistors on the step | at most 0.5 fF | model, extracted int1 and capdac | 0.000 fF | 0.226 fF | 0.000 fF |
 | logic_bench and logic_reset | 0 | logic, Icarus | 0 and 0 | | |
 | flow_violations | 0 | stock OpenROAD flow | 0 | | |
 | flow_setup and flow_hold, slow and fast, 5% derate | at least 0 ns | stock OpenROAD flow | 146.8 and 0.104 ns | | |
-| int1_ota_gain, int1 alone (`signoff/int1.toml`) | at least 70 dB | extracted int1 | 77.0 dB | 76.0 dB | 77.2 dB |
-| int1_ota_pm, int1 alone | at least 55 deg | extracted int1 | 85.6 deg | 73.3 deg | 85.3 deg |
+| int1_ota_gain, int1 alone (`signoff/int1.toml`) | at least 70 dB | extracted int1 | 80.2 dB | 79.4 dB | 80.1 dB |
+| int1_ota_pm, int1 alone | at least 55 deg | extracted int1 | 84.2 deg | 71.4 deg | 84.5 deg |
+| capdac_drawn_steps, capdac alone (`signoff/capdac.toml`) | at most 1.1 | extracted capdac | 1.0109 | 1.0094 | 1.0127 |
 
 The step is the worse of two pairs of 100-cycle conversions, 2.00 to 2.04 pF and 9.00 to
 9.04 pF, each at the code nearest its lower baseline. OTA1's gain is its lowest over Y1 from
 0.13 VDD below to 0.125 VDD above VCMF, both baselines with their codes, with int2 and the latch
 as its load. The noise is an estimate from .noise, since ngspice has no periodic noise analysis.
-The model draws each cycle's noise from that estimate. In CI's run of 180b59f it read the rms
-of 200 conversions at each baseline, whose standard error is 5%. The model bench now reads 1250,
-which brings the standard error to 2%, and prints it beside the figure as noise_sigma_af: at tt
-it read 30.54 aF with 0.60 aF (`signoff sim signoff/ilocap.toml model --corner tt --samples 2`
-on commit 8e624ce), against 31.51 aF from the .noise estimate.
-Rows quant_*, noise_bench, capdac_steps, ota1_pm_phase1, residual_model_corners and vcm_noise*
-are the project's own. `signoff/int1.toml` also passed DRC (the kit's KLayout deck and Magic's
-full rules, zero errors) and LVS on the drawn int1, 43,428 um2 (233.9 by 185.7 um). All four
-planted faults were caught: the bias cell's cascode diode (ota1_gain), a CapDAC bit built of
-half its units (residual_model_corners), the search's keep threshold (logic_bench) and int1's
-layout (LVS). Both configurations ended with SIGNOFF PASS.
+The model draws each cycle's noise from that estimate and reads the rms of 1250 conversions at
+each baseline, which has a standard error of 2% (noise_sigma_af, 0.64 aF at tt). OTA1 sources
+21.9 uA and sinks 29.8 uA into a held Y1 at tt (ota1_source_ua and ota1_sink_ua), and the model
+slews at the smaller. Rows quant_*, noise_bench, capdac_steps, ota1_pm_phase1,
+residual_model_corners and vcm_noise* are the project's own. `signoff/int1.toml` and
+`signoff/capdac.toml` also passed DRC (the kit's KLayout deck and Magic's full rules, zero
+errors) and LVS on the drawn cells: int1 is 46,697 um2 (233.9 by 199.7 um) and capdac
+18,895 um2 (152.75 by 123.70 um). All four planted faults were caught: the bias cell's cascode
+diode (ota1_gain), a CapDAC bit built of half its units in schematic and layout
+(residual_model_corners), the search's keep threshold (logic_bench) and int1's layout (LVS).
 
-`doc/datasheet.rst` gives the electrical characteristics from the same run, with its plots.
-`signoff/pending` lists the open items, which are misses at crossings and stretch conditions
-and the CPU budget. `doc/crossings.rst` has each block's figures at the crossings of the ranges,
-`doc/model_sweeps.rst` the model's long sweeps and `doc/powerup.rst` the power-up run.
+Two stretch rows are missed: noise_25af at every corner, and step_2mhz at ss_cold (+1.29%).
+vcm_noise at ff_hot (9.74 aF) is close to its limit of 10 aF. In CI's run of 180b59f, with the CapDAC's
+schematic and the earlier int1, it read 9.4 aF. The drawn CapDAC puts 167 fF of straps, trunk and
+guards on SNS against the schematic's 50 fF wire estimate, and its units extract 6% larger. `doc/datasheet.rst` gives the electrical
+characteristics from the same run, with its plots. `signoff/pending` lists the open items.
+`doc/crossings.rst` has each block's figures at the crossings of the ranges, `doc/model_sweeps.rst`
+the model's long sweeps and `doc/powerup.rst` the power-up run.
 
 ## Use
 
-```
-make convert       # the 40 fF step at both ends of the range at typical, and its 2 MHz run
-make layout        # int1's and capdac's layouts, build/layout/*.gds, from layout/*.tcl
-make logic         # ilocap_cal's testbench around the model, and its reset test, in Icarus
-make flow          # ilocap_cal through the stock OpenROAD flow, timed at slow and fast
-make model-sweeps  # the model's long sweeps at typical, into doc/model_sweeps.rst
-make powerup       # the search after a power-up ramp at every corner, into doc/powerup.rst
-make crossings     # each block's shortest bench at the crossings, into doc/crossings.rst
-make test          # the check that CI runs: the tests, then signoff run on each signoff/*.toml
-make datasheet RUN='...'  # the datasheet's table and plots from the last whole sign-off run
-```
+Each target builds what it simulates first: the netlists from `cells/`, and the layouts of int1
+and capdac, which every whole-circuit bench simulates extracted. The times are those of the runs
+named below the table, on the 8-core machine that CI uses.
+
+| Command | What it runs | Time |
+|---|---|---|
+| `make layout` | int1's and capdac's layouts, `build/layout/*.gds`, from `layout/*.tcl` | 4 s |
+| `make convert` | the step bench at tt: the 40 fF step at 2.00 and 9.00 pF, at 1 and 2 MHz, eight 100-cycle conversions | CONVERT_TIME |
+| `make logic` | ilocap_cal's testbench around the model, and its reset test, in Icarus | 2 s |
+| `make flow` | ilocap_cal through the stock OpenROAD flow, timed at slow and fast | FLOW_TIME |
+| `make model-sweeps` | the model's block runs at tt, then its long sweeps, into `doc/model_sweeps.rst` | SWEEPS_TIME |
+| `make powerup` | the search after a power-up ramp against a settled one at every corner, into `doc/powerup.rst` | POWERUP_TIME |
+| `make crossings` | each block's shortest bench at the five crossings, into `doc/crossings.rst` | CROSSINGS_TIME |
+| `make test` | the check that CI runs: the tests, then `signoff run` on each `signoff/*.toml` | 34 min, 221 CPU-min |
+| `make datasheet RUN='...'` | the datasheet's table and plots from the last `make test`, which it needs | 10 s |
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
@@ -221,34 +225,27 @@ and 201 capacitors on 39 nodes.
 
 ## Simulation time
 
-The plan allows one thread 2 minutes for a 100-cycle conversion and 4 minutes for the search.
-Both are over. The figures are ngspice's own analysis time at tt for the 9.00 pF conversion and
-the 9.00 pF search, rerun from the decks of CI's run (with int1's schematic netlist in place of
-the extracted one for the schematic column), four runs sharing the 8 cores. During the
-extracted search's last three minutes eight more runs started.
+CI must finish within 120 minutes, and a later machine may have only two cores, so `.ci/run`
+is held to 180 CPU-minutes of user time. It is over. On a clean clone of commit aab1b1d with an
+empty HOME, on this 8-core machine with nothing else of note running, `time .ci/run` gave 34 minutes of
+wall time and 221 CPU-minutes of user time, with SIGNOFF PASS on every configuration. signoff
+runs every corner and sample of a bench side by side on every core, and each bench runs its own
+simulations one after another, so no more than eight run at once. The figures per run are
+ngspice's own analysis time (the model bench's own count for the model) from that CI run.
 
-| Run | int1 extracted | int1 schematic | Budget |
+| Run | CPU per run | Runs in CI | CPU in CI |
 |---|---|---|---|
-| step, one 100-cycle conversion | 183 s | 139 s | 120 s |
-| calib, one 136-cycle search | 589 s | 420 s | 240 s |
+| 100-cycle conversion at 1 MHz | 156 to 176 s | 12 in step, 6 in agree | 59 min in step, with the 2 MHz runs |
+| 100-cycle conversion at 2 MHz | 123 to 143 s | 12 in step | |
+| 136-cycle search (calib) | 335 to 400 s | 14 | 87 min |
+| model bench, corner and mismatch sample | 118 to 138 s and 78 to 108 s | 3 and 10, and 2 for a fault | about 26 min |
+| agreement bench | two conversions and the model's block runs | 3 | 17 min |
+| quantizer bench, nine decks at reltol 1e-6 | about 7.5 min | 3 | about 23 min |
 
-In CI's run of ecd0c2b, where up to 14 runs shared the 8 cores, a conversion took 397 to 552 s
-and a search 600 to 1,544 s, and `.ci/run` took 46 minutes. The model and agreement benches
-took that to 56 minutes in the run of 180b59f. There a run of the model bench took 286 s of one
-core at tt.
-
-The model bench has since become cheaper per run. In the same `signoff sim` run on commit
-8e624ce, with other jobs sharing the machine, a corner run took 212 s of one core and a
-mismatch sample 164 s. The latch's trip search takes most of both.
-
-| Part of a model bench run | Corner | Mismatch sample |
-|---|---|---|
-| CapDAC, Cref, loads, offset and OTA1's output currents | 9 s | 11 s |
-| OTA1's gain table | 22 s | 25 s |
-| latch trip search | 136 s | 129 s |
-| .noise runs, with the VCM filter and bypassed | 16 s | left out |
-| Icarus, 2 x 1250 noisy conversions and 200 with the filter bypassed | 28 s | left out |
-| Icarus, INL and the 57 searches | 1 s | 1 s |
-
-A sample is judged on resid_ff alone (row residual_model), so it runs only what the search
-needs. The seven cells hold 324 transistors, 136 of them in clkgen.
+The plan allows one thread 2 minutes for a conversion and 4 for the search, so both still
+miss it, by less than before (183 and 589 s at tt). The search takes most of what is over. It
+carries the start-up logic in d_cosim, and ngspice cuts the time step control's trtol from 7 to
+1 once any XSPICE device is present, which doubles the time points. The search deck sets 3,
+because at 7 one mismatch sample lost a trial's reset and ended four codes low. The story of
+each lever, with its A/B runs, is in `doc/failures/ci-cpu-time.md`. The seven cells hold 324
+transistors, 136 of them in clkgen, whose delay chains are the next lever.

@@ -20,10 +20,16 @@ Three costs stood out once the runs were timed one at a time:
 The search carries ilocap_cal in d_cosim, and ngspice drops trtol from 7 to 1 as soon as any
 XSPICE device is present (it prints "Reducing trtol to 1 for xspice 'A' devices"). A 20 us
 slice of the search deck took 16,744 time points with the logic in place and 7,520 with RST from
-a plain source, and a lone adc_bridge on a constant node was enough to double them. The bridges'
-edges are breakpoints anyway, so the search deck now sets `xtrtol=7` and keeps the conversion's
-step control. At tt the search took 265 and 276 s, and it ended on the same codes (14 and 203)
-with the same residuals, +3.08 and +13.88 fF.
+a plain source, and a lone adc_bridge on a constant node was enough to double them. `set xtrtol`
+sets the search's own value. At 7, as in the conversions, the searches at tt ended on the same
+codes, but a clean clone's CI run then failed residual_mismatch: mismatch sample 3 ended on
+code 7 at 2 pF (+150 fF) and 190 at 9 pF (-50 fF). At 2 pF the trial after an overloaded one
+read eleven zeros before its first one, as if INT_RST had not reset the integrators, though RST
+reached the pin at the same times as in a good run. The same sample run by signoff at xtrtol 5,
+3 and 1 ended on code 11 every time. The search deck now sets 3, which keeps a factor of two
+from the value that failed and takes about 345 s against 640 s at 1. Note that the failing run
+did not fail again when its deck was run by hand outside signoff, with the same files, so its
+outcome also depends on numerical detail that the deck does not fix.
 
 The other fixes:
 - Conversions inside a bench run one after another, so signoff's own parallel runs are the
@@ -32,13 +38,21 @@ The other fixes:
 - The model's trip search runs its first round at default tolerances and the next two at
   reltol 1e-5, which put the trip point 13 uV from the tight one (14.508 against 14.495 mV).
   The agreement bench no longer makes the .noise runs that it never reads.
-- The quantizer bench runs its first three rounds, which narrow the bracket to 16 mV, 3.2 mV
-  and 640 uV, at those tolerances too. Its last four rounds, its decisions and its balanced run
-  stay at 1e-6. At tt it found the same trip point, 14.72 mV, in 6.0 minutes.
+- The quantizer bench kept reltol 1e-6 for all its rounds. Its first three rounds were tried at
+  the looser tolerances, which found the same trip point at tt (14.72 mV) in 6.0 minutes
+  against about 8, but at ff_hot the first round misjudged the probe at 8 mV, the search ended
+  at 8.0005 mV, and four decisions failed quant_wrong_bits.
 
-Two levers were tried and dropped. trtol 14 cut a conversion by about a quarter, but in the
-2 MHz run at tt BS moved 2 ns after two falling CLK edges, and trtol 25 did the same at 1 MHz,
-so the time step control stays at 7. Taking 24 of clkgen's 136 transistors out of its delay
-chains saved about 11% of a conversion, too little for a redesign of the clock generator at this
-stage. Every comparison above ran at tt with other runs sharing the machine, so its CPU times
-carry the load of their moment.
+Three levers were tried and dropped. trtol 14 cut a conversion by about a quarter, but in the 2
+MHz run at tt BS moved 2 ns after two falling CLK edges, and trtol 25 did the same at 1 MHz, so
+the time step control stays at 7. A maximum step of 10 ns in place of 5 took 14% off a 9.00 pF
+conversion at tt, with the step still at -0.08%, but after the search's trouble at trtol 7 no
+looser step control was taken without a run at every corner and sample. Taking 24 of clkgen's
+136 transistors out of its delay chains saved about 11% of a conversion, too little for a
+redesign of the clock generator at this stage. Every comparison above ran at tt with other runs
+sharing the machine, so its CPU times carry the load of their moment.
+
+The whole `.ci/run` on a clean clone of commit aab1b1d, on an idle 8-core machine, took
+34 minutes of wall time and 221 CPU-minutes of user time, and ended with SIGNOFF PASS on every
+configuration. That is still over the 180 CPU-minutes that a two-core machine allows. The
+search alone takes 87 of them, and `signoff/pending` keeps the item open.

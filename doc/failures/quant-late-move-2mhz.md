@@ -17,3 +17,6 @@ edges at 9.5 and 10.5 us. With trtol at 7 BS held there, and at 1 MHz it held up
 (doc/failures/ci-cpu-time.md). The move therefore follows the time step control, either as a
 numerical artefact or as a state near the precharge that the solver can tip either way. That run
 did not save the latch's nodes either, so the two cannot be told apart yet.
+
+In CI's run of aab1b1d, with KLU and the drawn CapDAC, BS held its window in the 2 MHz runs at
+every corner.
