@@ -5,8 +5,8 @@ Written by ``benches/powerup.py`` (``make powerup``) from
 ``signoff sim benches/powerup.toml powerup --corner tt,ss_cold,ff_hot``. Each corner runs the start-up search at
 CX = 9.0 pF twice: once from a settled start, as the calib bench does, and
 once with VDD, VCM and IBIAS ramped from zero over 10 us and RST_N held
-low for 90 us more. int1 is its extracted layout and every other cell
-its schematic. The VCMF error is VCMF - VCM one cycle before START.
+low for 90 us more. int1 and capdac are their extracted layouts and
+every other cell its schematic. The VCMF error is VCMF - VCM one cycle before START.
 
 .. list-table::
    :header-rows: 1
@@ -18,20 +18,20 @@ its schematic. The VCMF error is VCMF - VCM one cycle before START.
      - START (us)
      - Result
    * - tt
-     - 203
-     - 203
-     - -18.353
+     - 189
+     - 189
+     - -17.482
      - 102.0
      - same code
    * - ss_cold
-     - 169
-     - 169
-     - -5.701
+     - 158
+     - 158
+     - -6.020
      - 102.0
      - same code
    * - ff_hot
-     - 246
-     - 246
-     - -30.692
+     - 226
+     - 226
+     - -27.721
      - 102.0
      - same code

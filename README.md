@@ -77,30 +77,36 @@ diode (ota1_gain), a CapDAC bit built of half its units in schematic and layout
 (residual_model_corners), the search's keep threshold (logic_bench) and int1's layout (LVS).
 
 Two stretch rows are missed: noise_25af at every corner, and step_2mhz at ss_cold (+1.29%).
-vcm_noise at ff_hot (9.74 aF) is close to its limit of 10 aF. In CI's run of 180b59f, with the CapDAC's
-schematic and the earlier int1, it read 9.4 aF. The drawn CapDAC puts 167 fF of straps, trunk and
-guards on SNS against the schematic's 50 fF wire estimate, and its units extract 6% larger. `doc/datasheet.rst` gives the electrical
-characteristics from the same run, with its plots. `signoff/pending` lists the open items.
-`doc/crossings.rst` has each block's figures at the crossings of the ranges, `doc/model_sweeps.rst`
-the model's long sweeps and `doc/powerup.rst` the power-up run.
+vcm_noise at ff_hot (9.74 aF) is close to its limit of 10 aF. In CI's run of 180b59f, with the
+CapDAC's schematic and the earlier int1, it read 9.4 aF. The drawn CapDAC puts 167 fF of straps,
+trunk and guards on SNS against the schematic's 50 fF wire estimate, and its units extract 6%
+larger.
+
+`doc/datasheet.rst` gives the electrical characteristics from the same run, with its plots.
+`signoff/pending` lists the open items. `doc/crossings.rst` has each block's figures at the
+crossings of the ranges, `doc/model_sweeps.rst` the model's long sweeps and `doc/powerup.rst`
+the power-up run. Those three were written by `make crossings`, `make model-sweeps` and `make
+powerup` on a fresh clone of commit bcbb242, whose circuits and benches are those of aab1b1d.
 
 ## Use
 
 Each target builds what it simulates first: the netlists from `cells/`, and the layouts of int1
-and capdac, which every whole-circuit bench simulates extracted. The times are those of the runs
-named below the table, on the 8-core machine that CI uses.
+and capdac, which every whole-circuit bench simulates extracted. The times come from a fresh clone
+of commit bcbb242 with an empty HOME on the 8-core machine that CI uses, where the long targets
+ran side by side, so their wall times include each other's load. `make test`'s time is that of
+CI's run of aab1b1d.
 
 | Command | What it runs | Time |
 |---|---|---|
 | `make layout` | int1's and capdac's layouts, `build/layout/*.gds`, from `layout/*.tcl` | 4 s |
-| `make convert` | the step bench at tt: the 40 fF step at 2.00 and 9.00 pF, at 1 and 2 MHz, eight 100-cycle conversions | CONVERT_TIME |
+| `make convert` | the step bench at tt: the 40 fF step at 2.00 and 9.00 pF, at 1 and 2 MHz, eight 100-cycle conversions | 17 min, 21 CPU-min |
 | `make logic` | ilocap_cal's testbench around the model, and its reset test, in Icarus | 2 s |
-| `make flow` | ilocap_cal through the stock OpenROAD flow, timed at slow and fast | FLOW_TIME |
-| `make model-sweeps` | the model's block runs at tt, then its long sweeps, into `doc/model_sweeps.rst` | SWEEPS_TIME |
-| `make powerup` | the search after a power-up ramp against a settled one at every corner, into `doc/powerup.rst` | POWERUP_TIME |
+| `make flow` | ilocap_cal through the stock OpenROAD flow, timed at slow and fast | 4 min, 3 CPU-min |
+| `make model-sweeps` | the model's block runs at tt, then its long sweeps, into `doc/model_sweeps.rst` | 5 min, 3 CPU-min |
+| `make powerup` | the search after a power-up ramp against a settled one at every corner, into `doc/powerup.rst` | 16 min, 49 CPU-min |
 | `make crossings` | each block's shortest bench at the five crossings, into `doc/crossings.rst` | CROSSINGS_TIME |
 | `make test` | the check that CI runs: the tests, then `signoff run` on each `signoff/*.toml` | 34 min, 221 CPU-min |
-| `make datasheet RUN='...'` | the datasheet's table and plots from the last `make test`, which it needs | 10 s |
+| `make datasheet RUN='...'` | the datasheet's table and plots from the last `make test`, which it needs | 3 s |
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed

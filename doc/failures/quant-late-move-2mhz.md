@@ -20,3 +20,5 @@ did not save the latch's nodes either, so the two cannot be told apart yet.
 
 In CI's run of aab1b1d, with KLU and the drawn CapDAC, BS held its window in the 2 MHz runs at
 every corner.
+Since nothing fails under it in that run, the case has left `signoff/pending`, and this note
+keeps it open.
