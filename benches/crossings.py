@@ -34,18 +34,31 @@ def run(bench: str, corners: list[str]) -> None:
 
 
 def collect(bench: str) -> list[dict[str, str]]:
-    """The figures of a bench's last runs; a crossing with none gives a row that says so."""
+    """The figures of a bench's last runs. A row that gave no figure at a crossing, because a
+    run of the bench failed there, gets an entry that says so."""
     values = folder(bench, CORNERS) / "spec" / "values.csv"
     rows = list(csv.DictReader(values.open())) if values.is_file() else []
     for row in rows:
         row["bench"] = bench
-    seen = {row["where"].split()[0] for row in rows}
-    for corner in CORNERS:
-        if corner not in seen:
-            rows.append({"row": "-", "where": corner, "value": "no figure", "unit": "",
-                         "bench": bench,
-                         "log": f"build/crossings/{bench}_{'_'.join(CORNERS)}/sim.log"})
+    seen = {(row["row"], row["where"].split()[0]) for row in rows}
+    for name in rows_of(bench):
+        for corner in CORNERS:
+            if (name, corner) not in seen:
+                rows.append({"row": name, "where": corner, "value": "no figure", "unit": "",
+                             "bench": bench,
+                             "log": f"build/crossings/{bench}_{'_'.join(CORNERS)}/sim.log"})
     return rows
+
+
+def rows_of(bench: str) -> list[str]:
+    """The rows whose figure the bench prints, as the sign-off configuration names them."""
+    import tomllib
+    found = []
+    for path in ("signoff/ilocap.limits.toml", "signoff/ilocap.toml"):
+        for spec in tomllib.loads((ROOT / path).read_text()).get("spec", []):
+            if spec.get("figure", "").split(".")[0] == bench and not spec.get("samples"):
+                found.append(spec["name"])
+    return found
 
 
 def status(row: dict[str, str], limits: dict[str, tuple[float | None, float | None, bool]]) -> str:

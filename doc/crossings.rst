@@ -4,13 +4,10 @@ Crossings
 Written by ``benches/crossings.py`` (``make crossings``) from the figures of
 ``signoff sim benches/crossings.toml BENCH --corner ...``, one run of each block's
 shortest bench at the crossings of the supply, temperature and passive ranges that the
-three sign-off corners do not reach. int1 is simulated from its extracted layout and
-every other cell from its schematic. The step bench stands for clkgen and the driver.
+three sign-off corners do not reach. int1 and capdac are simulated from their extracted
+layouts and every other cell from its schematic. The step bench stands for clkgen and
+the driver.
 A figure marked missed is listed in ``signoff/pending``.
-
-The loop1 rows were run again, one crossing at a time, after OTA1's sinks were widened and
-bias's VBNC diode went to L 2.2 (``doc/failures/int1-gain-crossing.md``). The other rows
-come from the runs before that change.
 
 .. list-table::
    :header-rows: 1
@@ -23,127 +20,127 @@ come from the runs before that change.
    * - loop1
      - ota1_gain
      - ss, 70 C, 1.62 V, res and cap high
-     - 73.8342 dB
+     - 73.8339 dB
      - met
    * - loop1
      - ota1_gain
      - ff, 70 C, 1.62 V, res and cap low
-     - 74.8058 dB
+     - 74.806 dB
      - met
    * - loop1
      - ota1_gain
      - ff, 0 C, 1.98 V, res and cap low
-     - 79.5726 dB
+     - 79.5721 dB
      - met
    * - loop1
      - ota1_gain
      - ss, 0 C, 1.62 V, res and cap low
-     - 77.2286 dB
+     - 77.2304 dB
      - met
    * - loop1
      - ota1_gain
      - ff, 70 C, 1.98 V, res and cap high
-     - 77.0093 dB
+     - 77.0088 dB
      - met
    * - loop1
      - ota1_pm
      - ss, 70 C, 1.62 V, res and cap high
-     - 80.2961 deg
+     - 80.5781 deg
      - met
    * - loop1
      - ota1_pm
      - ff, 70 C, 1.62 V, res and cap low
-     - 77.8407 deg
+     - 78.4037 deg
      - met
    * - loop1
      - ota1_pm
      - ff, 0 C, 1.98 V, res and cap low
-     - 78.6714 deg
+     - 79.098 deg
      - met
    * - loop1
      - ota1_pm
      - ss, 0 C, 1.62 V, res and cap low
-     - 71.1373 deg
+     - 71.7271 deg
      - met
    * - loop1
      - ota1_pm
      - ff, 70 C, 1.98 V, res and cap high
-     - 79.6654 deg
+     - 79.9256 deg
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ss, 70 C, 1.62 V, res and cap high
-     - 82.0951 deg
+     - 80.3526 deg
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ff, 70 C, 1.62 V, res and cap low
-     - 76.306 deg
+     - 75.6156 deg
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ff, 0 C, 1.98 V, res and cap low
-     - 77.8405 deg
+     - 75.9641 deg
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ss, 0 C, 1.62 V, res and cap low
-     - 77.7652 deg
+     - 76.1356 deg
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ff, 70 C, 1.98 V, res and cap high
-     - 78.6847 deg
+     - 76.9118 deg
      - met
    * - loop2
      - ota2_pm
      - ss, 70 C, 1.62 V, res and cap high
-     - 79.4737 deg
+     - 79.8008 deg
      - met
    * - loop2
      - ota2_pm
      - ff, 70 C, 1.62 V, res and cap low
-     - 71.8152 deg
+     - 72.0247 deg
      - met
    * - loop2
      - ota2_pm
      - ff, 0 C, 1.98 V, res and cap low
-     - 72.7603 deg
+     - 73.0225 deg
      - met
    * - loop2
      - ota2_pm
      - ss, 0 C, 1.62 V, res and cap low
-     - 74.7711 deg
+     - 75.1819 deg
      - met
    * - loop2
      - ota2_pm
      - ff, 70 C, 1.98 V, res and cap high
-     - 73.1966 deg
+     - 73.3319 deg
      - met
    * - capdac
      - capdac_steps
      - ss, 70 C, 1.62 V, res and cap high
-     - 1.0000247818
+     - 1.0094254019
      - met
    * - capdac
      - capdac_steps
      - ff, 70 C, 1.62 V, res and cap low
-     - 1.0000084359
+     - 1.0126959669
      - met
    * - capdac
      - capdac_steps
      - ff, 0 C, 1.98 V, res and cap low
-     - 1.0000039933
+     - 1.0126862385
      - met
    * - capdac
      - capdac_steps
      - ss, 0 C, 1.62 V, res and cap low
-     - 1.000015457
+     - 1.0126661785
      - met
    * - capdac
      - capdac_steps
      - ff, 70 C, 1.98 V, res and cap high
-     - 1.000008826
+     - 1.009429331
      - met
    * - quant
      - quant_resolve
@@ -223,37 +220,27 @@ come from the runs before that change.
    * - noise
      - noise_bench
      - ss, 70 C, 1.62 V, res and cap high
-     - 37.95 aF
+     - 39.16 aF
      - met
    * - noise
      - noise_bench
      - ff, 70 C, 1.62 V, res and cap low
-     - 38.8 aF
+     - 40.24 aF
      - met
    * - noise
      - noise_bench
      - ff, 0 C, 1.98 V, res and cap low
-     - 27.42 aF
+     - 28.44 aF
      - met
    * - noise
      - noise_bench
      - ss, 0 C, 1.62 V, res and cap low
-     - 33.22 aF
+     - 34.14 aF
      - met
    * - noise
      - noise_bench
      - ff, 70 C, 1.98 V, res and cap high
-     - 30.72 aF
-     - met
-   * - step
-     - step_tt
-     - ss, 70 C, 1.62 V, res and cap high
-     - 0.1614 %
-     - met
-   * - step
-     - step
-     - ss, 70 C, 1.62 V, res and cap high
-     - 0.1614 %
+     - 32.2 aF
      - met
    * - step
      - step_2mhz
@@ -261,87 +248,97 @@ come from the runs before that change.
      - 0.3497 %
      - met
    * - step
-     - idd
-     - ss, 70 C, 1.62 V, res and cap high
-     - 253.67 uA
-     - met
-   * - step
-     - step_tt
-     - ff, 70 C, 1.62 V, res and cap low
-     - -0.1065 %
-     - met
-   * - step
-     - step
-     - ff, 70 C, 1.62 V, res and cap low
-     - -0.1065 %
-     - met
-   * - step
      - step_2mhz
      - ff, 70 C, 1.62 V, res and cap low, fclk=2000000.0
-     - -0.3981 %
-     - met
-   * - step
-     - idd
-     - ff, 70 C, 1.62 V, res and cap low
-     - 253.27 uA
-     - met
-   * - step
-     - step_tt
-     - ff, 0 C, 1.98 V, res and cap low
-     - 0.3307 %
-     - met
-   * - step
-     - step
-     - ff, 0 C, 1.98 V, res and cap low
-     - 0.3307 %
+     - -0.2523 %
      - met
    * - step
      - step_2mhz
      - ff, 0 C, 1.98 V, res and cap low, fclk=2000000.0
-     - -0.1068 %
-     - met
-   * - step
-     - idd
-     - ff, 0 C, 1.98 V, res and cap low
-     - 267.61 uA
-     - met
-   * - step
-     - step_tt
-     - ss, 0 C, 1.62 V, res and cap low
-     - 0.3306 %
-     - met
-   * - step
-     - step
-     - ss, 0 C, 1.62 V, res and cap low
-     - 0.3306 %
-     - met
+     - 1.3515 %
+     - missed (stretch row)
    * - step
      - step_2mhz
      - ss, 0 C, 1.62 V, res and cap low, fclk=2000000.0
-     - 1.0597 %
-     - missed (stretch row)
-   * - step
-     - idd
-     - ss, 0 C, 1.62 V, res and cap low
-     - 253.4 uA
-     - met
-   * - step
-     - step_tt
-     - ff, 70 C, 1.98 V, res and cap high
-     - -0.215 %
-     - met
-   * - step
-     - step
-     - ff, 70 C, 1.98 V, res and cap high
-     - -0.215 %
+     - 0.9139 %
      - met
    * - step
      - step_2mhz
      - ff, 70 C, 1.98 V, res and cap high, fclk=2000000.0
-     - -7.3694 %
-     - missed (stretch row)
+     - -0.4033 %
+     - met
+   * - step
+     - step_tt
+     - ss, 70 C, 1.62 V, res and cap high
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+   * - step
+     - step_tt
+     - ff, 70 C, 1.62 V, res and cap low
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+   * - step
+     - step_tt
+     - ff, 0 C, 1.98 V, res and cap low
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+   * - step
+     - step_tt
+     - ss, 0 C, 1.62 V, res and cap low
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+   * - step
+     - step_tt
+     - ff, 70 C, 1.98 V, res and cap high
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+   * - step
+     - step
+     - ss, 70 C, 1.62 V, res and cap high
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+   * - step
+     - step
+     - ff, 70 C, 1.62 V, res and cap low
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+   * - step
+     - step
+     - ff, 0 C, 1.98 V, res and cap low
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+   * - step
+     - step
+     - ss, 0 C, 1.62 V, res and cap low
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+   * - step
+     - step
+     - ff, 70 C, 1.98 V, res and cap high
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+   * - step
+     - idd
+     - ss, 70 C, 1.62 V, res and cap high
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+   * - step
+     - idd
+     - ff, 70 C, 1.62 V, res and cap low
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+   * - step
+     - idd
+     - ff, 0 C, 1.98 V, res and cap low
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+   * - step
+     - idd
+     - ss, 0 C, 1.62 V, res and cap low
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
    * - step
      - idd
      - ff, 70 C, 1.98 V, res and cap high
-     - 268.45 uA
-     - met
+     - no figure
+     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)

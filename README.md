@@ -104,7 +104,7 @@ CI's run of aab1b1d.
 | `make flow` | ilocap_cal through the stock OpenROAD flow, timed at slow and fast | 4 min, 3 CPU-min |
 | `make model-sweeps` | the model's block runs at tt, then its long sweeps, into `doc/model_sweeps.rst` | 5 min, 3 CPU-min |
 | `make powerup` | the search after a power-up ramp against a settled one at every corner, into `doc/powerup.rst` | 16 min, 49 CPU-min |
-| `make crossings` | each block's shortest bench at the five crossings, into `doc/crossings.rst` | CROSSINGS_TIME |
+| `make crossings` | each block's shortest bench at the five crossings, into `doc/crossings.rst` | 41 min, 155 CPU-min |
 | `make test` | the check that CI runs: the tests, then `signoff run` on each `signoff/*.toml` | 34 min, 221 CPU-min |
 | `make datasheet RUN='...'` | the datasheet's table and plots from the last `make test`, which it needs | 3 s |
 

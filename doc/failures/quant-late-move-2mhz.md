@@ -20,5 +20,11 @@ did not save the latch's nodes either, so the two cannot be told apart yet.
 
 In CI's run of aab1b1d, with KLU and the drawn CapDAC, BS held its window in the 2 MHz runs at
 every corner.
-Since nothing fails under it in that run, the case has left `signoff/pending`, and this note
-keeps it open.
+
+`make crossings` on commit bcbb242 met it again at 1 MHz: at ff, 70 C, 1.98 V with res and cap
+high, BS moved 1.6 ns after the falling CLK edge at 100 us in the 9.04 pF conversion. It is
+listed in `signoff/pending` as crossing_step_late_move. Every case so far sits at a falling
+edge, where the latch's strobe ends and it precharges. One explanation,
+not yet shown, is that the precharge reaches the SR stage through the full-low detectors. The
+next run of the case should save the latch outputs, the detectors and the SR inputs around that
+edge.
