@@ -71,15 +71,17 @@ proc pad_offset {model w} {
     return [expr {$w / 2.0 + 0.275}]
 }
 
+# Diffusion and contact layers of an n-well (n) or substrate (p) tap
+proc tap_layers {kind} {
+    if {$kind eq "n"} {
+        return {nsd nsc}
+    }
+    return {psd psc}
+}
+
 # Substrate or well tap ring on li and m1, outer edges given
 proc tap_ring {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set tap nsd
-        set contact nsc
-    } else {
-        set tap psd
-        set contact psc
-    }
+    lassign [tap_layers $kind] tap contact
     set t 0.6
     foreach side [list \
         [list $x1 $y1 $x2 [expr {$y1 + $t}]] \
@@ -548,13 +550,7 @@ proc mim_unit {x y side reach} {
 
 # Straight substrate or well tap on li and m1, outer edges given
 proc tap_bar {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set tap nsd
-        set contact nsc
-    } else {
-        set tap psd
-        set contact psc
-    }
+    lassign [tap_layers $kind] tap contact
     rect $tap $x1 $y1 $x2 $y2
     rect li $x1 $y1 $x2 $y2
     rect m1 $x1 $y1 $x2 $y2
