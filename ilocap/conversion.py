@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 from ilocap.bench import CODE_BITS, Setup, bias_lines
 from ilocap.measure import (MeasureError, interpolate, late_moves, mean, read_wrdata,
-                            sample_bits)
+                            register_faults, sample_bits)
 
 RESET_CYCLES = 3
 # BS holds from this long after the rising CLK edge that strobes the latch until the next one
@@ -17,6 +17,8 @@ BS_VALID = 20e-9
 READ_BEFORE_EDGE = 10e-9
 PINS = ("vdd 0 vcm ibias clk rst " + " ".join(f"code{bit}" for bit in range(CODE_BITS))
         + " exc sns bs")
+# clkgen's RST and enable registers settle this long after the clock edge that loads them
+REGISTER_SETTLE = 15e-9
 # KLU takes about a quarter off a conversion's CPU time. It breaks .noise, so only the
 # transient decks use it.
 TRANSIENT_OPTIONS = ".options klu"
@@ -61,13 +63,14 @@ def conversion_deck(setup: Setup, name: str, cx: float, code: int, cycles: int) 
 vrst rst_source 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 2e-9:.6e} 0)
 rrst rst_source rst 50
 xdut {PINS} ilocap
-.save v(bs) vdd#branch v(xdut.y1) v(xdut.xint1.vcmf)
+.save v(bs) vdd#branch v(xdut.y1) v(xdut.xint1.vcmf) v(rst) v(xdut.rsti) v(xdut.clr)
 {TRANSIENT_OPTIONS}
 .tran 1n {stop:.6e} 0 5n
 .control
 set num_threads=1
 run
 wrdata {name}.txt v(bs) vdd#branch v(xdut.y1) v(xdut.xint1.vcmf)
+wrdata {name}_reset.txt v(rst) v(xdut.rsti) v(xdut.clr)
 rusage all
 .endc
 .end
@@ -89,6 +92,33 @@ def valid_windows(setup: Setup, cycles: int) -> list[tuple[float, float]]:
     period = 1 / setup.fclk
     start = RESET_CYCLES * period + period / 2
     return [(start + n * period + BS_VALID, start + (n + 1) * period) for n in range(cycles)]
+
+
+def reset_faults(setup: Setup, path: str, clock_delay: float = 0.0) -> list[str]:
+    """Where RSTI or CLR leaves what RST demands, from a file of RST, RSTI and CLR.
+
+    clkgen registers RST into RSTI at each rising CLK edge and RSTI into CLR at the falling edge
+    after it. RST is read a quarter period ahead of each rising edge, clear of the logic that
+    drives it. A register that flips in the solver shows up here, wherever BS happens to be.
+    """
+    period = 1 / setup.fclk
+    xs, (rst, rsti, clr) = read_wrdata(path, 3)
+    rising = []
+    edge = clock_delay + period / 2
+    while edge + period / 2 < xs[-1]:
+        if edge - period / 4 >= max(xs[0], clock_delay):
+            rising.append(edge)
+        edge += period
+    if len(rising) < 2:
+        raise MeasureError(f"{path} spans fewer than two clock cycles")
+    levels = sample_bits(xs, rst, [edge - period / 4 for edge in rising], setup.vdd)
+    found = []
+    for signal, volts, edges in (("RSTI", rsti, rising),
+                                 ("CLR", clr, [edge + period / 2 for edge in rising])):
+        found += [f"{signal} at {time * 1e6:.4f} us"
+                  for time in register_faults(xs, volts, edges, levels, REGISTER_SETTLE,
+                                              setup.vdd)]
+    return found
 
 
 def run_conversions(setup: Setup, runs: list[tuple[str, float, int]], cycles: int) -> None:
@@ -119,12 +149,16 @@ class Conversion:
 
 
 def finish_conversion(setup: Setup, name: str, cycles: int) -> Conversion:
-    """Read one finished run; a bit that moves inside its valid window fails it."""
+    """Read one finished run; a bit that moves inside its valid window, or RSTI or CLR moving
+    other than RST demands, fails it."""
     log = (setup.workdir / f"{name}.log").read_text()
     for line in log.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "fatal" in lowered:
             raise SystemExit(f"{name}: ngspice reported '{line.strip()}'")
+    faults = reset_faults(setup, str(setup.workdir / f"{name}_reset.txt"))
+    if faults:
+        raise MeasureError(f"{name}: a register left its state: " + ", ".join(faults[:5]))
     xs, (bs, supply, y1, vcmf) = read_wrdata(str(setup.workdir / f"{name}.txt"), 4)
     samples, start, stop = conversion_window(setup, cycles)
     moves = late_moves(xs, bs, valid_windows(setup, cycles), setup.vdd)

@@ -165,3 +165,49 @@ def worst_error(errors: Sequence[float]) -> float:
     if not errors:
         raise MeasureError("no errors to compare")
     return max(errors, key=abs)
+
+
+def register_faults(xs: Sequence[float], volts: Sequence[float], edges: Sequence[float],
+                    levels: Sequence[int], settle: float, vdd: float) -> list[float]:
+    """Times at which a register's output leaves the level that its clock edges demand.
+
+    levels[k] is what the register takes at edges[k] and must hold until edges[k + 1]. Within
+    `settle` after an edge it may still show the level of the edge before, and nothing else.
+    Checking starts at the first edge, since the state before it is the operating point's.
+    The first departure in each cycle is reported.
+    """
+    if not xs or len(xs) != len(volts):
+        raise MeasureError("no data, or vectors of unequal length")
+    if len(edges) != len(levels) or not edges:
+        raise MeasureError("one level is needed for every edge")
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise MeasureError("edges must rise in time")
+    if any(level not in (0, 1) for level in levels):
+        raise MeasureError("levels must be 0 or 1")
+    if not settle > 0 or any(later - earlier <= settle for earlier, later in zip(edges, edges[1:])):
+        raise MeasureError("settle time must be positive and shorter than a cycle")
+    if edges[0] < xs[0] or edges[-1] > xs[-1]:
+        raise MeasureError(f"edges {edges[0]:g} to {edges[-1]:g} lie outside the data")
+    half = vdd / 2
+    faults = []
+    index = 0
+    for cycle, edge in enumerate(edges):
+        stop = edges[cycle + 1] if cycle + 1 < len(edges) else xs[-1]
+        new = levels[cycle]
+        allowed_early = {0, 1} if cycle == 0 else {new, levels[cycle - 1]}
+        while index < len(xs) and xs[index] < edge:
+            index += 1
+        scan = index
+        while scan < len(xs) and xs[scan] < stop:
+            level = int(volts[scan] > half)
+            allowed = allowed_early if xs[scan] < edge + settle else {new}
+            if level not in allowed:
+                faults.append(xs[scan])
+                break
+            scan += 1
+        else:
+            # the level at the end of the settle time, for data with no point after it
+            if edge + settle < min(stop, xs[-1]) \
+                    and int(interpolate(xs, volts, edge + settle) > half) != new:
+                faults.append(edge + settle)
+    return faults

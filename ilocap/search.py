@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 from ilocap.bench import CODE_BITS, ROOT, Setup, bias_lines, run_ngspice
 from ilocap.conversion import (BS_VALID, PINS, TRANSIENT_OPTIONS, clock_lines, cpu_seconds,
-                               sensor_lines)
+                               reset_faults, sensor_lines)
 from ilocap.measure import interpolate, late_moves, parse_figures, read_wrdata
 
 SEARCH_CYCLES = 136
@@ -55,7 +55,7 @@ aout [{code_nodes} logic_int_rst logic_done logic_range] [{analog_nodes} cal_int
 * the logic reaches the pins through the kit's standard-cell buffers
 {buffers}xbufrst cal_int_rst 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 
-.save v(bs) v(rst) v(done) v(range) v(xdut.xint1.vcmf) v(vcm) {" ".join(f"v(code{bit})" for bit in range(CODE_BITS))}
+.save v(bs) v(rst) v(xdut.rsti) v(xdut.clr) v(done) v(range) v(xdut.xint1.vcmf) v(vcm) {" ".join(f"v(code{bit})" for bit in range(CODE_BITS))}
 {TRANSIENT_OPTIONS}
 .tran 1n {stop:.6e} 0 5n
 .control
@@ -66,6 +66,7 @@ set num_threads=1
 set xtrtol=3
 run
 wrdata {name}_bs.txt v(bs) v(rst) v(xdut.xint1.vcmf) v(vcm)
+wrdata {name}_reset.txt v(rst) v(xdut.rsti) v(xdut.clr)
 {measures}meas tran done_level find v(done) at={stop - period / 4:.6e}
 meas tran range_level find v(range) at={stop - period / 4:.6e}
 rusage all
@@ -82,9 +83,13 @@ class Search:
     vcmf_error: float
 
 
-def finish_search(setup: Setup, name: str, log: str, offset: float = 0.0) -> Search:
-    """Read one finished search; BS moving inside a valid window, a code pin between levels or
-    DONE low fails it."""
+def finish_search(setup: Setup, name: str, log: str, offset: float = 0.0,
+                  ramp: float = 0.0) -> Search:
+    """Read one finished search; BS moving inside a valid window, RSTI or CLR moving other than
+    RST demands, a code pin between levels or DONE low fails it."""
+    faults = reset_faults(setup, str(setup.workdir / f"{name}_reset.txt"), ramp)
+    if faults:
+        raise SystemExit(f"{name}: a register left its state: " + ", ".join(faults[:5]))
     # BS must hold from BS_VALID after each rising edge to the next one, except where INT_RST
     # is high at the rising edge: clkgen then clears the latch at the falling edge after it
     period = 1 / setup.fclk
@@ -112,4 +117,4 @@ def finish_search(setup: Setup, name: str, log: str, offset: float = 0.0) -> Sea
 def run_search(setup: Setup, cx: float, name: str = "search", ramp: float = 0.0,
                wait: float = 0.0) -> Search:
     log = run_ngspice(setup, name, search_deck(setup, cx, name, ramp, wait))
-    return finish_search(setup, name, log, ramp + wait)
+    return finish_search(setup, name, log, ramp + wait, ramp)
