@@ -49,11 +49,12 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "=== signoff run $$config"; signoff run $$config || exit 1; done
 
-# int1 and capdac drawn in Magic
+# every drawn cell has its own script in layout/; draw.tcl holds the shared primitives
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 .PHONY: layout
-layout: build/layout/int1.gds build/layout/capdac.gds
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
 # Magic exits with 0 even when the script fails, so the GDS must be new.
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
