@@ -45,6 +45,27 @@ def switch(name: str, one: str, other: str, gate: str, gate_bar: str) -> str:
             + mosfet(f"x{name}p", one, gate_bar, other, "vdd", "pfet_01v8", 2))
 
 
+# The switch gates that clkgen drives in the top besides the summing node's own: int1's and
+# int2's devices on each phase, (gate, width of each nfet or pfet), and int2's 10 fF wire estimate
+# on each of its phase pins. The phases' edges, and so the strobe against P1S, move with this load.
+PHASE_LOADS = (("p1", "nfet_01v8", (6, 1)), ("p1b", "pfet_01v8", (12, 2)),
+               ("p1d", "nfet_01v8", (1,)), ("p1db", "pfet_01v8", (2,)),
+               ("p2", "nfet_01v8", (4, 1, 1, 1)), ("p2b", "pfet_01v8", (8, 2, 2, 2)),
+               ("p2d", "nfet_01v8", (1,)), ("p2db", "pfet_01v8", (2,)),
+               ("rsti", "nfet_01v8", (1, 1)), ("rstib", "pfet_01v8", (2, 2)))
+PHASE_WIRE = 10e-15
+
+
+def phase_loads() -> str:
+    lines = ["* the rest of the top's load on clkgen: switch gates with both ends on VCM\n"]
+    for gate, model, widths in PHASE_LOADS:
+        body = "0" if model.startswith("n") else "vdd"
+        for index, width in enumerate(widths):
+            lines.append(mosfet(f"xload_{gate}_{index}", "vcm", gate, "vcm", body, model, width))
+        lines.append(f"cwire_{gate} {gate} 0 {PHASE_WIRE:g}\n")
+    return "".join(lines)
+
+
 def deck(setup: Setup, name: str, inputs: list[float], tied: bool = False,
          options: str = OPTIONS) -> str:
     """One run with a decision per entry of inputs, each the offset of the plates' source
@@ -68,17 +89,18 @@ vclk clk_source 0 pulse(0 {{vdd}} {PERIOD / 2:.6e} 2n 2n {PERIOD / 2 - 2e-9:.6e}
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 2e-9:.6e} 0)
 rrst rst_source rst 50
-xclkgen vdd 0 clk rst p1 p1b p1d p1db p2 p2b p2d p2db drv strb clr rsti rstib clkgen
-
+xclkgen vdd 0 clk rst p1 p1b p1d p1db p2 p2b p2d p2db drv strb clr rsti rstib
++ p1s p1sb p1ds p1dsb clkgen
+{phase_loads()}
 * int2's summing node: two plates sample the input in phase 2 and float at the decision
 vin vin_source 0 pwl({points})
 rin vin_source vin 2k
 xc1 sum c1b sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
 xc2 sum c2b sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
 csum sum 0 20f
-{switch("sum", "sum", "vcm", "p1", "p1b")}{switch("c1in", "c1b", "vin", "p2", "p2b")}\
-{switch("c1vcm", "c1b", "vcm", "p1d", "p1db")}{switch("c2in", "c2b", "vin", "p2", "p2b")}\
-{switch("c2vcm", "c2b", "vcm", "p1d", "p1db")}
+{switch("sum", "sum", "vcm", "p1s", "p1sb")}{switch("c1in", "c1b", "vin", "p2", "p2b")}\
+{switch("c1vcm", "c1b", "vcm", "p1ds", "p1dsb")}{switch("c2in", "c2b", "vin", "p2", "p2b")}\
+{switch("c2vcm", "c2b", "vcm", "p1ds", "p1dsb")}
 xquant vddq 0 vcm {'vcm' if tied else 'sum'} strb clr bs quant
 
 * BS load: the driver's D input and wire; the driver carries its own loads

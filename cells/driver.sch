@@ -113,7 +113,7 @@ N -200 660 1400 660 {}
 C {lab_pin.sym} -200 660 0 0 {name=l21 sig_type=std_logic lab=VDD}
 N -200 1160 1400 1160 {}
 C {lab_pin.sym} -200 1160 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {REF: DRV high gives not D} -120 670 0 0 0.3 0.3 {}
+T {REF: DRV high gives not D, from the latch} -120 670 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MP7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 20 720 35 720 {}
 C {lab_pin.sym} 35 720 0 1 {name=l23 sig_type=std_logic lab=VDD}
@@ -126,7 +126,7 @@ N 20 1130 20 1160 {}
 N 20 750 20 1070 {}
 N -20 720 -20 1100 {}
 N -80 910 -20 910 {}
-C {lab_pin.sym} -80 910 0 0 {name=l25 sig_type=std_logic lab=D}
+C {lab_pin.sym} -80 910 0 0 {name=l25 sig_type=std_logic lab=dl}
 C {sky130_fd_pr/pfet_01v8.sym} 360 720 0 0 {name=MP8A L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 380 720 395 720 {}
 C {lab_pin.sym} 395 720 0 1 {name=l26 sig_type=std_logic lab=VDD}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 470 720 0 0 {name=l35 sig_type=std_logic lab=db}
 N 340 830 310 830 {}
 C {lab_pin.sym} 310 830 0 0 {name=l36 sig_type=std_logic lab=drvb}
 N 500 830 470 830 {}
-C {lab_pin.sym} 470 830 0 0 {name=l37 sig_type=std_logic lab=D}
+C {lab_pin.sym} 470 830 0 0 {name=l37 sig_type=std_logic lab=dl}
 N 340 960 310 960 {}
 C {lab_pin.sym} 310 960 0 0 {name=l38 sig_type=std_logic lab=drvt}
 N 340 1060 310 1060 {}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 310 1060 0 0 {name=l39 sig_type=std_logic lab=db}
 N 500 960 470 960 {}
 C {lab_pin.sym} 470 960 0 0 {name=l40 sig_type=std_logic lab=drvb}
 N 500 1060 470 1060 {}
-C {lab_pin.sym} 470 1060 0 0 {name=l41 sig_type=std_logic lab=D}
+C {lab_pin.sym} 470 1060 0 0 {name=l41 sig_type=std_logic lab=dl}
 N 20 910 80 910 {}
 C {lab_pin.sym} 80 910 0 1 {name=l42 sig_type=std_logic lab=db}
 C {sky130_fd_pr/pfet_01v8.sym} 800 720 0 0 {name=MP9 L=0.25 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -206,3 +206,55 @@ C {capa.sym} 1100 1060 0 0 {name=CWREF m=1 value=30f}
 N 1100 1030 1100 910 {}
 N 1100 1090 1100 1160 {}
 T {wire estimate} 1125 1070 0 0 0.18 0.18 {}
+N -200 1260 1000 1260 {}
+N -200 1760 1000 1760 {}
+C {lab_pin.sym} -200 1260 0 0 {name=l100 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -200 1760 0 0 {name=l101 sig_type=std_logic lab=VSS}
+T {D latch: open while DRV is low, so REF never moves while DRV holds its phase-2 state} -120 1270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1420 1 0 {name=MP10 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 100 1440 100 1452 {}
+C {lab_pin.sym} 100 1452 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1520 3 0 {name=MN10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 100 1500 100 1488 {}
+C {lab_pin.sym} 100 1488 0 0 {name=l103 sig_type=std_logic lab=VSS}
+N 70 1440 70 1500 {}
+N 130 1440 130 1500 {}
+N 100 1400 100 1385 {}
+N 100 1540 100 1555 {}
+N 30 1470 70 1470 {}
+N 130 1470 170 1470 {}
+C {lab_pin.sym} 100 1385 0 0 {name=l104 sig_type=std_logic lab=drvt}
+C {lab_pin.sym} 100 1555 0 0 {name=l105 sig_type=std_logic lab=drvb}
+C {lab_pin.sym} 30 1470 0 0 {name=l106 sig_type=std_logic lab=D}
+C {lab_pin.sym} 170 1470 0 1 {name=l107 sig_type=std_logic lab=dl}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1320 0 0 {name=MP11 L=0.3 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 440 1320 455 1320 {}
+C {lab_pin.sym} 455 1320 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1700 0 0 {name=MN11 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 440 1700 455 1700 {}
+C {lab_pin.sym} 455 1700 0 1 {name=l109 sig_type=std_logic lab=VSS}
+N 440 1260 440 1290 {}
+N 440 1730 440 1760 {}
+N 440 1350 440 1670 {}
+N 400 1320 400 1700 {}
+N 360 1510 400 1510 {}
+N 440 1510 480 1510 {}
+C {lab_pin.sym} 360 1510 0 0 {name=l110 sig_type=std_logic lab=db}
+C {lab_pin.sym} 480 1510 0 1 {name=l111 sig_type=std_logic lab=dk}
+T {weak keeper, L 0.3} 465 1328 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1420 1 0 {name=MP12 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 720 1440 720 1452 {}
+C {lab_pin.sym} 720 1452 0 0 {name=l112 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1520 3 0 {name=MN12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 720 1500 720 1488 {}
+C {lab_pin.sym} 720 1488 0 0 {name=l113 sig_type=std_logic lab=VSS}
+N 690 1440 690 1500 {}
+N 750 1440 750 1500 {}
+N 720 1400 720 1385 {}
+N 720 1540 720 1555 {}
+N 650 1470 690 1470 {}
+N 750 1470 790 1470 {}
+C {lab_pin.sym} 720 1385 0 0 {name=l114 sig_type=std_logic lab=drvb}
+C {lab_pin.sym} 720 1555 0 0 {name=l115 sig_type=std_logic lab=drvt}
+C {lab_pin.sym} 650 1470 0 0 {name=l116 sig_type=std_logic lab=dk}
+C {lab_pin.sym} 790 1470 0 1 {name=l117 sig_type=std_logic lab=dl}

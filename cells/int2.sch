@@ -19,6 +19,10 @@ C {ipin.sym} 2900 -500 0 0 {name=p16 lab=P2D}
 C {ipin.sym} 2900 -450 0 0 {name=p17 lab=P2DB}
 C {ipin.sym} 2900 -400 0 0 {name=p18 lab=RSTI}
 C {ipin.sym} 2900 -350 0 0 {name=p19 lab=RSTIB}
+C {ipin.sym} 2900 -300 0 0 {name=p20 lab=P1S}
+C {ipin.sym} 2900 -250 0 0 {name=p21 lab=P1SB}
+C {ipin.sym} 2900 -200 0 0 {name=p22 lab=P1DS}
+C {ipin.sym} 2900 -150 0 0 {name=p23 lab=P1DSB}
 C {ipin.sym} 0 -700 0 0 {name=p6 lab=VBP}
 C {ipin.sym} 0 -660 0 0 {name=p7 lab=VBPC}
 C {ipin.sym} 0 -620 0 0 {name=p8 lab=VBN}
@@ -247,8 +251,8 @@ C {sky130_fd_pr/pfet3_01v8.sym} 2310 -730 0 1 {name=SSFP L=0.15 W=2 nf=1 body=VD
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2250 -730 0 0 {name=l39 sig_type=std_logic lab=P1D}
-C {lab_pin.sym} 2330 -730 0 1 {name=l40 sig_type=std_logic lab=P1DB}
+C {lab_pin.sym} 2250 -730 0 0 {name=l39 sig_type=std_logic lab=P1DS}
+C {lab_pin.sym} 2330 -730 0 1 {name=l40 sig_type=std_logic lab=P1DSB}
 N 2290 -700 2290 -600 {}
 N 2290 -760 2290 -820 {}
 N 2290 -820 2200 -820 {}
@@ -278,8 +282,8 @@ C {sky130_fd_pr/pfet3_01v8.sym} 2320 -120 0 1 {name=SSHP L=0.15 W=2 nf=1 body=VD
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2260 -120 0 0 {name=l45 sig_type=std_logic lab=P1D}
-C {lab_pin.sym} 2340 -120 0 1 {name=l46 sig_type=std_logic lab=P1DB}
+C {lab_pin.sym} 2260 -120 0 0 {name=l45 sig_type=std_logic lab=P1DS}
+C {lab_pin.sym} 2340 -120 0 1 {name=l46 sig_type=std_logic lab=P1DSB}
 N 2300 -300 2300 -150 {}
 N 2300 -90 2300 40 {}
 N 2520 -600 2520 -300 {}
@@ -292,8 +296,8 @@ C {sky130_fd_pr/pfet3_01v8.sym} 2540 -120 0 1 {name=SSIP L=0.15 W=2 nf=1 body=VD
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2480 -120 0 0 {name=l47 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 2560 -120 0 1 {name=l48 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 2480 -120 0 0 {name=l47 sig_type=std_logic lab=P1S}
+C {lab_pin.sym} 2560 -120 0 1 {name=l48 sig_type=std_logic lab=P1SB}
 N 2520 -90 2520 40 {}
 N 2200 40 2520 40 {}
 C {lab_pin.sym} 2200 40 0 0 {name=l49 sig_type=std_logic lab=VCM}
@@ -306,7 +310,7 @@ C {lab_wire.sym} 2250 -300 0 0 {name=l52 lab=C2B}
 T {C1 400 fF, c = C1 Ci / (C2 Cs) = 2} 2260 -680 0 0 0.2 0.2 {}
 T {C2 200 fF} 2330 -250 0 0 0.2 0.2 {}
 T {SSE and SSG freeze SUM when phase 2 ends} 2120 -880 0 0 0.2 0.2 {}
-T {SSI resets SUM and opens first} 2560 -60 0 0 0.2 0.2 {}
+T {SSI resets SUM once the latch has decided, and opens first} 2560 -60 0 0 0.2 0.2 {}
 T {VBP is not used here} -160 -720 0 0 0.2 0.2 {}
 C {capa.sym} 2990 -800 3 0 {name=CW3 m=1 value=10f footprint=1206 device="wire"}
 N 2900 -800 2960 -800 {}
@@ -338,4 +342,16 @@ C {lab_pin.sym} 3020 -400 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {capa.sym} 2990 -350 3 0 {name=CW12 m=1 value=10f footprint=1206 device="wire"}
 N 2900 -350 2960 -350 {}
 C {lab_pin.sym} 3020 -350 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {capa.sym} 2990 -300 3 0 {name=CW13 m=1 value=10f footprint=1206 device="wire"}
+N 2900 -300 2960 -300 {}
+C {lab_pin.sym} 3020 -300 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {capa.sym} 2990 -250 3 0 {name=CW14 m=1 value=10f footprint=1206 device="wire"}
+N 2900 -250 2960 -250 {}
+C {lab_pin.sym} 3020 -250 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {capa.sym} 2990 -200 3 0 {name=CW15 m=1 value=10f footprint=1206 device="wire"}
+N 2900 -200 2960 -200 {}
+C {lab_pin.sym} 3020 -200 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {capa.sym} 2990 -150 3 0 {name=CW16 m=1 value=10f footprint=1206 device="wire"}
+N 2900 -150 2960 -150 {}
+C {lab_pin.sym} 3020 -150 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {clock wire estimates} 2880 -850 0 0 0.2 0.2 {}

@@ -12,9 +12,10 @@ BASELINES = (2.0e-12, 9.0e-12)
 DC_RESISTOR = 1e9
 
 # clock levels in each phase, as 1 (VDD) or 0
+# phase 1 as it stands once the latch has decided, with SUM and its plates reset
 PHASES = {
-    1: {"p1": 1, "p1d": 1, "p2": 0, "p2d": 0, "drv": 0},
-    2: {"p1": 0, "p1d": 0, "p2": 1, "p2d": 1, "drv": 1},
+    1: {"p1": 1, "p1d": 1, "p1s": 1, "p1ds": 1, "p2": 0, "p2d": 0, "drv": 0},
+    2: {"p1": 0, "p1d": 0, "p1s": 0, "p1ds": 0, "p2": 1, "p2d": 1, "drv": 1},
 }
 
 
@@ -61,7 +62,8 @@ xcapdac vdd 0 sns zd {nodes} capdac
 {code_sources(code)}* int2 and the latch take VCM from a quiet copy, so the stimulus enters at VCMF alone
 vvcmq vcmq_source 0 {{vcm}}
 rvcmq vcmq_source vcmq 10k
-xint2 vdd 0 vcmq y1 sum p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vbp vbpc vbn vbnc int2
+xint2 vdd 0 vcmq y1 sum p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib p1s p1sb p1ds p1dsb
++ vbp vbpc vbn vbnc int2
 xquant vdd 0 vcmq sum strb clr bs quant
 cbs bs 0 20f
 """
@@ -201,7 +203,8 @@ rvcmq vcmq_source vcmq 10k
 xint1 vdd 0 vcmq sns ref y1 p1 p1b p2 p2b rsti rstib vbp vbpc vbn vbnc int1
 rdc1 y1 sns {DC_RESISTOR:g}
 vinj vbpc vbpc2 dc 0 ac 0
-xint2 vdd 0 vcm y1 sum p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib vbp vbpc2 vbn vbnc int2
+xint2 vdd 0 vcm y1 sum p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib p1s p1sb p1ds p1dsb
++ vbp vbpc2 vbn vbnc int2
 rdc2 xint2.y2 xint2.vg {DC_RESISTOR:g}
 xquant vdd 0 vcmq sum strb clr bs quant
 cbs bs 0 20f
