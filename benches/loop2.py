@@ -1,5 +1,6 @@
 """OTA2's loop in both of its states, integrating (phase 1) and holding (phase 2), at both ends
-of the baseline range with the real int1, latch and summing branch around it."""
+of the baseline range with the real int1, latch and summing branch around it. In phase 1 Y2 is
+stepped over the swing that a conversion visits, and the lowest DC gain there is printed."""
 
 import sys
 from pathlib import Path
@@ -7,21 +8,40 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilocap.bench import Setup, run_ngspice  # noqa: E402
-from ilocap.loops import codes, ota2_deck, parse_points, safe_name, worst  # noqa: E402
+from ilocap.loops import check_span, codes, ota2_deck, parse_points, safe_name, worst  # noqa: E402
+
+# Y2 from VCM at the end of phase 2, as a share of VDD, with the latch's trip point at three
+# sigma of its mismatch on either side (3.2 mV at Y2 for every millivolt at SUM)
+SPAN = (-0.17, 0.17)
+LEVELS = 5
 
 
 def main() -> None:
     setup = Setup.from_environment()
+    low, high = (share * setup.vdd for share in SPAN)
+    levels = [low + (high - low) * index / (LEVELS - 1) for index in range(LEVELS)]
+
     points = []
+    swept = []
     for cx, code in codes(setup).items():
-        for phase in (1, 2):
-            name = f"ota2_phase{phase}_{safe_name(cx)}"
-            found = parse_points(run_ngspice(setup, name, ota2_deck(setup, cx, code, phase)), cx)
+        for phase, phase_levels in ((1, levels), (2, [0.0])):
+            found = []
+            for index, level in enumerate(phase_levels):
+                name = f"ota2_phase{phase}_{safe_name(cx)}_{index}"
+                found += parse_points(run_ngspice(setup, name,
+                                                  ota2_deck(setup, cx, code, phase, level)), cx)
+            if phase == 1:
+                check_span(found, low, high)
+                swept += found
             for point in found:
                 print(f"cx {cx * 1e12:g} pF code {code} phase {phase}: Y2 {point.level:+.3f} V, "
                       f"gain {point.gain_db:.2f} dB, margin {point.pm_deg:.2f} deg")
             points += found
+
+    lowest, _ = worst(swept)
     _, least = worst(points)
+    print(f"gain_level_v = {lowest.level:.4f}")
+    print(f"gain_db = {lowest.gain_db:.4f}")
     print(f"pm_cx_pf = {least.cx * 1e12:g}")
     print(f"pm_deg = {least.pm_deg:.4f}")
 

@@ -48,6 +48,9 @@ def main() -> None:
     levels = [level for run in done.values() for level in run.y1_levels]
     print(f"y1_low_v = {min(levels):.4f}")
     print(f"y1_high_v = {max(levels):.4f}")
+    levels = [level for run in done.values() for level in run.y2_levels]
+    print(f"y2_low_v = {min(levels):.4f}")
+    print(f"y2_high_v = {max(levels):.4f}")
     print(f"cpu_max_s = {max(run.cpu for run in done.values()):.1f}")
     print(f"err_pct = {worst_error(list(errors.values())):.4f}")
     print(f"idd_ua = {max(run.idd for run in done.values()) * 1e6:.2f}")

@@ -64,6 +64,7 @@ vrst rst_source 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 2e-9:.6e} 0)
 rrst rst_source rst 50
 xdut {PINS} ilocap
 .save v(bs) vdd#branch v(xdut.y1) v(xdut.xint1.vcmf) v(rst) v(xdut.rsti) v(xdut.clr)
++ v(xdut.xint2.y2) v(vcm)
 {TRANSIENT_OPTIONS}
 .tran 1n {stop:.6e} 0 5n
 .control
@@ -71,6 +72,7 @@ set num_threads=1
 run
 wrdata {name}.txt v(bs) vdd#branch v(xdut.y1) v(xdut.xint1.vcmf)
 wrdata {name}_reset.txt v(rst) v(xdut.rsti) v(xdut.clr)
+wrdata {name}_y2.txt v(xdut.xint2.y2) v(vcm)
 rusage all
 .endc
 .end
@@ -139,12 +141,14 @@ def run_conversions(setup: Setup, runs: list[tuple[str, float, int]], cycles: in
 
 @dataclass
 class Conversion:
-    """One finished conversion: d_0 .. d_(N-1), mean supply current, Y1 from VCMF at the end
-    of each phase 2, and ngspice's CPU seconds."""
+    """One finished conversion: d_0 .. d_(N-1), mean supply current, Y1 from VCMF and Y2 from
+    VCM at the end of each phase 2, where the latch's plates sample them, and ngspice's CPU
+    seconds."""
 
     bits: list[int]
     idd: float
     y1_levels: list[float]
+    y2_levels: list[float]
     cpu: float
 
 
@@ -169,4 +173,6 @@ def finish_conversion(setup: Setup, name: str, cycles: int) -> Conversion:
     if bits[0] != 0:
         raise MeasureError(f"{name}: d_0 is 1, so reset did not clear the latch")
     levels = [interpolate(xs, y1, time) - interpolate(xs, vcmf, time) for time in samples]
-    return Conversion(bits, -mean(xs, supply, start, stop), levels, cpu_seconds(log))
+    y2_xs, (y2, vcm) = read_wrdata(str(setup.workdir / f"{name}_y2.txt"), 2)
+    y2_levels = [interpolate(y2_xs, y2, time) - interpolate(y2_xs, vcm, time) for time in samples]
+    return Conversion(bits, -mean(xs, supply, start, stop), levels, y2_levels, cpu_seconds(log))

@@ -180,16 +180,18 @@ def safe_name(cx: float) -> str:
     return re.sub(r"[^0-9a-z]", "p", f"{cx * 1e12:g}pf")
 
 
-def ota2_deck(setup: Setup, cx: float, code: int, phase: int) -> str:
+def ota2_deck(setup: Setup, cx: float, code: int, phase: int, level: float = 0.0) -> str:
     """OTA2 in phase 1 (integrating Cs into CI) or phase 2 (holding, CI alone around it).
 
     VCM into int2 carries the first stimulus and a source in series with VBPC the second. VCM
     drives both OTA2's input and Cs, so the feedback factor comes from the two runs:
     vg = beta y2 + alpha vcm holds in each. VG sees only capacitors and open switches at DC, so
-    100 Gohm from Y2 gives the operating point a path, with its zero a few hertz up.
+    100 Gohm from Y2 gives the operating point a path, with its zero a few hertz up. A DC source
+    in series with it puts Y2 at the given level from VG.
     """
     nodes = " ".join(f"code{bit}" for bit in range(CODE_BITS))
-    return setup.preamble(f"OTA2 loop in phase {phase}, CX {cx:g} F, code {code}") \
+    return setup.preamble(f"OTA2 loop in phase {phase}, CX {cx:g} F, code {code}, "
+                          f"Y2 {level:+.3f} V") \
         + bias_lines(vcm_ac=True) + f"""xbias vdd 0 ibias vbp vbpc vbn vbnc bias
 {clock_sources(phase)}xdriver vdd 0 drv d exc zd ref driver
 vd d 0 0
@@ -205,7 +207,8 @@ rdc1 y1 sns {DC_RESISTOR:g}
 vinj vbpc vbpc2 dc 0 ac 0
 xint2 vdd 0 vcm y1 sum p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib p1s p1sb p1ds p1dsb
 + vbp vbpc2 vbn vbnc int2
-rdc2 xint2.y2 xint2.vg {DC_RESISTOR:g}
+vlevel xint2.y2 y2dc {level:.6f}
+rdc2 y2dc xint2.vg {DC_RESISTOR:g}
 xquant vdd 0 vcmq sum strb clr bs quant
 cbs bs 0 20f
 .control

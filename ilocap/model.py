@@ -230,21 +230,41 @@ def plain_capacitance(fields: list[str]) -> float:
 def summing_branch(netlist: str, density: float) -> dict[str, float]:
     """int2's gain and its summing capacitors, from the netlist's MIM sizes.
 
-    MIM devices have area capacitance only, so int2's gain is an area ratio. The latch's trip
-    point comes from the quantizer bench, where two 9.85 um plates and 20 fF load SUM; it is
+    MIM devices have area capacitance only, so int2's gain is an area ratio. Each MIM is known by
+    the two nets it joins, so the schematic and the extracted cell read alike. A plain capacitor
+    from SUM to C1B or C2B adds to that plate, and any other on SUM is its wire load. The latch's
+    trip point comes from the quantizer bench, where two 9.85 um plates and 20 fF load SUM; it is
     referred to the weighted sum of Y1 and Y2 with the real plates and SUM's wire load.
     """
-    lines = {fields[0]: fields for fields in cell_fields(netlist, "int2")}
-    for name in ("xcs", "xci", "xc1", "xc2", "cw1"):
-        if name not in lines:
-            raise MeasureError(f"int2 has no {name}")
-    c1 = mim_area(lines["xc1"]) * density
-    c2 = mim_area(lines["xc2"]) * density
-    wire = plain_capacitance(lines["cw1"])
+    roles = {"cs": frozenset({"csr", "csl"}), "ci": frozenset({"vg", "y2"}),
+             "c1": frozenset({"sum", "c1b"}), "c2": frozenset({"sum", "c2b"})}
+    areas = dict.fromkeys(roles, 0.0)
+    fringe = {"c1b": 0.0, "c2b": 0.0}
+    wire = 0.0
+    for fields in cell_fields(netlist, "int2"):
+        if len(fields) < 4:
+            continue
+        nets = frozenset(fields[1:3])
+        if any(field.endswith("cap_mim_m3_1") for field in fields[3:]):
+            for role, pair in roles.items():
+                if nets == pair:
+                    areas[role] += mim_area(fields)
+        elif fields[0].startswith("c") and "sum" in nets and len(nets) == 2:
+            other, = nets - {"sum"}
+            if other in fringe:
+                fringe[other] += plain_capacitance(fields)
+            else:
+                wire += plain_capacitance(fields)
+    for role, area in areas.items():
+        if area <= 0:
+            raise MeasureError(f"int2 has no MIM between {' and '.join(sorted(roles[role]))}")
+    c1 = areas["c1"] * density + fringe["c1b"]
+    c2 = areas["c2"] * density + fringe["c2b"]
     bench_plates = 2 * 9.85 * 9.85 * density
-    return {"int2_gain": mim_area(lines["xcs"]) / mim_area(lines["xci"]),
-            "sum_c1_f": c1, "sum_c2_f": c2,
-            "trip_scale": bench_plates / (bench_plates + wire) * (c1 + c2 + wire) / (c1 + c2)}
+    bench_wire = 20e-15
+    return {"int2_gain": areas["cs"] / areas["ci"], "sum_c1_f": c1, "sum_c2_f": c2,
+            "sum_wire_f": wire,
+            "trip_scale": bench_plates / (bench_plates + bench_wire) * (c1 + c2 + wire) / (c1 + c2)}
 
 
 def mim_density(netlist: str, fixed: float) -> float:

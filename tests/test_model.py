@@ -198,8 +198,33 @@ def test_summing_branch_from_areas():
     assert branch["int2_gain"] == pytest.approx(2.0)
     assert branch["sum_c1_f"] == pytest.approx(200e-15)
     assert branch["sum_c2_f"] == pytest.approx(100e-15)
+    assert branch["sum_wire_f"] == pytest.approx(20e-15)
+    with pytest.raises(MeasureError, match="c2b"):
+        summing_branch(NETLIST.replace("XC2 SUM C2B", "XC2 SUM C3B"), 2e-15)
     with pytest.raises(MeasureError):
-        summing_branch(NETLIST.replace("CW1 SUM VSS 20f\n", ""), 2e-15)
+        summing_branch(NETLIST.replace(" W=10 L=5", ""), 2e-15)
+
+
+def test_summing_branch_as_extracted():
+    # Magic's names, C1 split in two squares, fringe to each plate and SUM's wiring to VSS
+    extracted = NETLIST.split(".subckt int2")[0] + """.subckt int2 VDD VSS SUM
+X5 vg y2 sky130_fd_pr__cap_mim_m3_1 l=7 w=14
+X16 SUM c1b sky130_fd_pr__cap_mim_m3_1 l=10 w=5
+X17 c1b SUM sky130_fd_pr__cap_mim_m3_1 l=10 w=5
+X24 SUM c2b sky130_fd_pr__cap_mim_m3_1 l=5 w=10
+X49 csr csl sky130_fd_pr__cap_mim_m3_1 l=14 w=14
+C3 SUM c1b 30f
+C4 c2b SUM 3f
+C5 SUM VSS 7f
+C6 SUM P1S 1f
+C7 y2 VSS 70f
+.ends
+"""
+    branch = summing_branch(extracted, 2e-15)
+    assert branch["int2_gain"] == pytest.approx(2.0)
+    assert branch["sum_c1_f"] == pytest.approx(230e-15)
+    assert branch["sum_c2_f"] == pytest.approx(103e-15)
+    assert branch["sum_wire_f"] == pytest.approx(8e-15)
 
 
 # --- the model in Icarus
