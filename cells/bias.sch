@@ -13,7 +13,7 @@ C {opin.sym} 680 -40 0 1 {name=p5 lab=VBN}
 C {opin.sym} 980 -40 0 1 {name=p6 lab=VBNC}
 N -40 -300 1300 -300 {}
 N -40 300 1300 300 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 100 -200 0 0 {name=MREF L=1 W=2 nf=1 body=VDD mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 100 -200 0 0 {name=MREF L=1 W=2 nf=2 body=VDD mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -35,7 +35,7 @@ N 300 -60 380 -60 {}
 N 300 -100 300 -60 {}
 T {20 k into 0.45 pF keeps} 150 0 0 0 0.2 0.2 {}
 T {pin noise off VBP} 150 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 500 -200 0 0 {name=MLEGN L=1 W=2 nf=1 body=VDD mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 500 -200 0 0 {name=MLEGN L=1 W=2 nf=2 body=VDD mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,7 +57,7 @@ N 600 130 600 300 {}
 N 520 -40 680 -40 {}
 T {NMOS reference density,} 540 240 0 0 0.2 0.2 {}
 T {10 uA} 540 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 800 -200 0 0 {name=MLEGNC L=1 W=2 nf=1 body=VDD mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8.sym} 800 -200 0 0 {name=MLEGNC L=1 W=2 nf=2 body=VDD mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
