@@ -109,15 +109,15 @@ N 680 -420 720 -420 {}
 C {lab_pin.sym} 720 -420 0 1 {name=l15 sig_type=std_logic lab=TB}
 T {tail diode, low Vov} 560 -760 0 0 0.2 0.2 {}
 T {5 uA} 700 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 860 -680 0 1 {name=MTOPA L=2 W=12 nf=1 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 860 -680 0 1 {name=MTOPA L=2 W=12 nf=2 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 860 -560 0 1 {name=MPCA L=2 W=16 nf=1 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 860 -560 0 1 {name=MPCA L=2 W=16 nf=2 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 860 -400 0 1 {name=MNCA L=2 W=6 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 860 -400 0 1 {name=MNCA L=2 W=6 nf=2 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -125,15 +125,15 @@ C {sky130_fd_pr/nfet3_01v8.sym} 860 -200 0 1 {name=MSINKA L=2 W=2.6 nf=1 body=VS
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1420 -680 0 0 {name=MTOPB L=2 W=12 nf=1 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1420 -680 0 0 {name=MTOPB L=2 W=12 nf=2 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1420 -560 0 0 {name=MPCB L=2 W=16 nf=1 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1420 -560 0 0 {name=MPCB L=2 W=16 nf=2 body=VDD mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet3_01v8.sym} 1420 -400 0 0 {name=MNCB L=2 W=6 nf=1 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1420 -400 0 0 {name=MNCB L=2 W=6 nf=2 body=VSS mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -202,9 +202,6 @@ N 1560 -270 1560 0 {}
 N 1560 -480 1640 -480 {}
 C {lab_pin.sym} 1640 -480 0 1 {name=l30 sig_type=std_logic lab=Y2}
 T {1 pF, loop UGF near 20 MHz} 1600 -250 0 0 0.2 0.2 {}
-C {capa.sym} 1620 -380 0 0 {name=CW2 m=1 value=20f footprint=1206 device="wire"}
-N 1620 -480 1620 -410 {}
-C {lab_pin.sym} 1620 -350 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 -640 3 0 {name=CI model=cap_mim_m3_1 W=13.99 L=13.99 MF=1 spiceprefix=X}
 N 1780 -640 1850 -640 {}
 C {lab_pin.sym} 1780 -640 0 0 {name=l32 sig_type=std_logic lab=VG}
@@ -302,9 +299,6 @@ N 2520 -90 2520 40 {}
 N 2200 40 2520 40 {}
 C {lab_pin.sym} 2200 40 0 0 {name=l49 sig_type=std_logic lab=VCM}
 N 2520 -450 2700 -450 {}
-C {capa.sym} 2640 -360 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire"}
-N 2640 -450 2640 -390 {}
-C {lab_pin.sym} 2640 -330 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2250 -600 0 0 {name=l51 lab=C1B}
 C {lab_wire.sym} 2250 -300 0 0 {name=l52 lab=C2B}
 T {C1 400 fF, c = C1 Ci / (C2 Cs) = 2} 2260 -680 0 0 0.2 0.2 {}
@@ -312,46 +306,3 @@ T {C2 200 fF} 2330 -250 0 0 0.2 0.2 {}
 T {SSE and SSG freeze SUM when phase 2 ends} 2120 -880 0 0 0.2 0.2 {}
 T {SSI resets SUM once the latch has decided, and opens first} 2560 -60 0 0 0.2 0.2 {}
 T {VBP is not used here} -160 -720 0 0 0.2 0.2 {}
-C {capa.sym} 2990 -800 3 0 {name=CW3 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -800 2960 -800 {}
-C {lab_pin.sym} 3020 -800 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {capa.sym} 2990 -750 3 0 {name=CW4 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -750 2960 -750 {}
-C {lab_pin.sym} 3020 -750 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {capa.sym} 2990 -700 3 0 {name=CW5 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -700 2960 -700 {}
-C {lab_pin.sym} 3020 -700 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {capa.sym} 2990 -650 3 0 {name=CW6 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -650 2960 -650 {}
-C {lab_pin.sym} 3020 -650 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {capa.sym} 2990 -600 3 0 {name=CW7 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -600 2960 -600 {}
-C {lab_pin.sym} 3020 -600 0 1 {name=l57 sig_type=std_logic lab=VSS}
-C {capa.sym} 2990 -550 3 0 {name=CW8 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -550 2960 -550 {}
-C {lab_pin.sym} 3020 -550 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {capa.sym} 2990 -500 3 0 {name=CW9 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -500 2960 -500 {}
-C {lab_pin.sym} 3020 -500 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {capa.sym} 2990 -450 3 0 {name=CW10 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -450 2960 -450 {}
-C {lab_pin.sym} 3020 -450 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {capa.sym} 2990 -400 3 0 {name=CW11 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -400 2960 -400 {}
-C {lab_pin.sym} 3020 -400 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {capa.sym} 2990 -350 3 0 {name=CW12 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -350 2960 -350 {}
-C {lab_pin.sym} 3020 -350 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {capa.sym} 2990 -300 3 0 {name=CW13 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -300 2960 -300 {}
-C {lab_pin.sym} 3020 -300 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {capa.sym} 2990 -250 3 0 {name=CW14 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -250 2960 -250 {}
-C {lab_pin.sym} 3020 -250 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {capa.sym} 2990 -200 3 0 {name=CW15 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -200 2960 -200 {}
-C {lab_pin.sym} 3020 -200 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {capa.sym} 2990 -150 3 0 {name=CW16 m=1 value=10f footprint=1206 device="wire"}
-N 2900 -150 2960 -150 {}
-C {lab_pin.sym} 3020 -150 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {clock wire estimates} 2880 -850 0 0 0.2 0.2 {}
