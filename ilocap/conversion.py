@@ -20,8 +20,9 @@ PINS = ("vdd 0 vcm ibias clk rst " + " ".join(f"code{bit}" for bit in range(CODE
 # clkgen's RST and enable registers settle this long after the clock edge that loads them
 REGISTER_SETTLE = 15e-9
 # KLU takes about a quarter off a conversion's CPU time. It breaks .noise, so only the
-# transient decks use it.
-TRANSIENT_OPTIONS = ".options klu"
+# transient decks use it. Under trapezoidal integration clkgen's registers flipped at clock
+# edges in some runs; gear holds them at about half as much CPU again.
+TRANSIENT_OPTIONS = ".options klu method=gear"
 
 
 def sensor_lines(cx: float) -> str:
