@@ -258,3 +258,14 @@ C {lab_pin.sym} 720 1385 0 0 {name=l114 sig_type=std_logic lab=drvb}
 C {lab_pin.sym} 720 1555 0 0 {name=l115 sig_type=std_logic lab=drvt}
 C {lab_pin.sym} 650 1470 0 0 {name=l116 sig_type=std_logic lab=dk}
 C {lab_pin.sym} 790 1470 0 1 {name=l117 sig_type=std_logic lab=dl}
+N -200 1980 500 1980 {}
+C {lab_pin.sym} -200 1980 0 0 {name=l130 sig_type=std_logic lab=VSS}
+T {latch nodes: 10 fF each, as clkgen's registers} -120 1780 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1900 0 0 {name=CL1 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
+N 100 1870 100 1840 {}
+C {lab_pin.sym} 100 1840 3 0 {name=l131 sig_type=std_logic lab=dl}
+N 100 1930 100 1980 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1900 0 0 {name=CL2 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
+N 300 1870 300 1840 {}
+C {lab_pin.sym} 300 1840 3 0 {name=l132 sig_type=std_logic lab=db}
+N 300 1930 300 1980 {}

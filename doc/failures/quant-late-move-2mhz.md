@@ -22,9 +22,13 @@ In CI's run of aab1b1d, with KLU and the drawn CapDAC, BS held its window in the
 every corner.
 
 `make crossings` on commit bcbb242 met it again at 1 MHz: at ff, 70 C, 1.98 V with res and cap
-high, BS moved 1.6 ns after the falling CLK edge at 100 us in the 9.04 pF conversion. It is
-listed in `signoff/pending` as crossing_step_late_move. Every case so far sits at a falling
-edge, where the latch's strobe ends and it precharges. One explanation,
-not yet shown, is that the precharge reaches the SR stage through the full-low detectors. The
-next run of the case should save the latch outputs, the detectors and the SR inputs around that
-edge.
+high, BS moved 1.6 ns after the falling CLK edge at 100 us in the 9.04 pF conversion.
+
+That case was rerun with the latch's and clkgen's nodes saved, and the latch was not the cause.
+clkgen's RST register lost its slave node 1.5 ns after the falling edge with RST held low, so
+RSTI and CLR fired and CLR cleared BS. The latch's outputs were precharged and quiet. The
+explanation given above, the precharge reaching the SR stage through the full-low detectors, was
+never shown and is withdrawn. The flip follows the solver: the same deck kept every register
+under gear integration, and the move's dependence on trtol fits it. The 2 MHz case at ff_hot
+was not rerun with the nodes saved, so its own cause is not known, but it sat at a falling edge
+in the same way. `clkgen-register-flip.md` has the runs and the fix.
