@@ -24,7 +24,7 @@ BALANCED_CYCLES = 4
 # half a millivolt at the default reltol, 20 to 40 uV at 1e-5 and 10 to 20 uV at 1e-6 (ss_cold).
 # The decisions of the last run are therefore judged against the best single trip point within
 # TRIP_WINDOW of the one that the search found.
-OPTIONS = ".options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14"
+OPTIONS = ".options reltol=1e-6 vntol=1e-9 abstol=1e-14"
 # Looser tolerances for callers that need the trip point to a millivolt or so. They can misjudge a
 # probe within about that distance of the trip point, so this bench never uses them.
 COARSE_OPTIONS = TRANSIENT_OPTIONS

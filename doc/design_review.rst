@@ -7,8 +7,11 @@ found one more case (row 6). The first whole circuit was reviewed once it conver
 corner, from its netlists, a plotted conversion at ss_cold and static-phase .noise runs of int1
 (rows 7 to 11). The drawn core and the model were reviewed once the whole specification was
 built, from the model, the search's testbench, the noise bench and the layout script, with
-operating points of the extracted int1 and Icarus runs of the model (rows 12 to 16). The table
-keeps each failing case with its fix and the test or run that covers it.
+operating points of the extracted int1 and Icarus runs of the model (rows 12 to 16). The landing
+with the CapDAC drawn was reviewed from a clean-clone CI run, held-out 256-cycle conversions, a
+rerun of the crossing that failed with clkgen's and the quantizer's inner nodes saved, short block
+runs of clkgen, driver, int2 and quant, and the quant bench with four mismatch samples (rows 17
+to 21). The table keeps each failing case with its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +195,62 @@ keeps each failing case with its fix and the test or run that covers it.
      - minor
      - Both rows, and capdac_steps, name the extracted cells they simulate, int1 and capdac.
      - The row text of the sign-off report
+   * - 17
+     - clkgen's registers flipped in the solver. At ff, 70 C, 1.98 V with res and cap high the
+       RST register lost its slave node 1.5 ns after a falling CLK edge with RST low, so RSTI
+       and CLR fired and cleared BS in the 9.04 pF conversion. In a held-out 256-cycle
+       conversion at ff_hot CLR cleared BS 4.4 ns after a rising edge and reset the integrators
+       for a cycle, inside the decision time that the window check allows, and the 40 fF step
+       read -1.21% with every check passed.
+     - serious
+     - Every conversion and search saves RST, RSTI and CLR and fails when RSTI or CLR leaves
+       the level that RST registered at the rising edges demands. An A/B of trapezoidal and gear
+       integration at three corners and the crossing then caught flips under both: trap in the
+       crossing's conversion and the search at ff_hot and 2.0 pF, gear in mismatch sample 1 of
+       the search at tt. Each flip jumped a whole latch loop in one time step, with its input
+       and clock unchanged, so the time step control never saw it. The storage nodes of the RST
+       and enable registers and of the driver's D latch now carry 10 fF of MIM each. The decks
+       keep trapezoidal integration, and the search runs at trtol 7 as the conversions do.
+     - ``reset_faults`` in every conversion and search, with its tests in
+       ``tests/test_reset_check.py``. With the capacitors, the crossing's step, the search at
+       ff_hot and 2.0 pF and the search's mismatch samples at tt held every register under both
+       methods (``doc/failures/clkgen-register-flip.md``). Rows step, calib and agreement at
+       every corner in CI.
+   * - 18
+     - The quantizer's input was reset while it was still deciding. At ss_cold the strobe
+       rises 4.4 ns after the rising edge, P1 closed SUM's reset switches at 8.9 to 9.2 ns and
+       P1D tied C1B and C2B to VCM at 12.3 ns, while small inputs were still regenerating
+       (quant_resolve 13.8 ns). The quant bench read its trip point at 14.7, 17.1 and 4.3 mV
+       (tt, ss_cold, ff_hot) from a clkgen that drove nothing else.
+     - minor
+     - clkgen makes P1S and P1DS, which rise when fb1 ends the strobe and fall with P1 and P1D,
+       and int2 resets SUM and both plates on them. The quant bench's clkgen carries the top's
+       switch gates and wire on every phase.
+     - Rows quant_resolve, quant_late_moves and quant_wrong_bits at every corner, with the
+       trip point printed (TRIPS)
+   * - 19
+     - Nothing held OTA2's gain over the swing that Y2 visits. At ss_cold OTA2 read 64.4 dB at
+       VCM, 58.0 dB at +0.30 V and 33.6 dB at -0.45 V, and a conversion at x = 0.45 took Y2
+       from -0.281 to +0.083 V.
+     - minor
+     - The step bench prints Y2's span as it prints Y1's. loop2 steps Y2 over +-0.22 VDD in
+       the integrating phase, which takes in that conversion with the latch's trip point at 3
+       sigma, and the project row ota2_gain holds the lowest gain there to 40 dB.
+     - Rows ota2_gain and ota2_pm at every corner (GAINS)
+   * - 20
+     - REF followed BS as soon as a new bit landed, while DRV still held its phase-2 state, so
+       it moved 3.1 ns after P2 opened at ff_hot and 6.5 ns at ss_cold, straddling P1's closing.
+     - minor
+     - The driver takes D through a latch that is open while DRV is low and holds while DRV is
+       high, so REF moves only on DRV's edges and, after DRV has fallen, when a late bit lands.
+     - A 12-cycle conversion at 2.0 and 9.0 pF at each corner with REF, P1, P2 and DRV saved,
+       run once outside CI: REF moved 13.5 to 13.9 ns after a clock edge at tt, 19.3 to 20.4 ns
+       at ss_cold and 10.3 to 10.8 ns at ff_hot, always with P1 or P2 closed. Rows step and
+       step_2mhz.
+   * - 21
+     - The latch's offset under mismatch was untested. Four fixed-seed samples at tt put the
+       trip point at +31.9, +7.7, -10.7 and +14.2 mV, and sample 4 gave a wrong bit. At 3.2 mV of
+       Y2 for each millivolt at SUM, a 3-sigma offset moved Y2 to where OTA2 read about 34 dB.
+     - minor
+     - QUANTFIX
+     - QUANTTEST

@@ -20,9 +20,10 @@ PINS = ("vdd 0 vcm ibias clk rst " + " ".join(f"code{bit}" for bit in range(CODE
 # clkgen's RST and enable registers settle this long after the clock edge that loads them
 REGISTER_SETTLE = 15e-9
 # KLU takes about a quarter off a conversion's CPU time. It breaks .noise, so only the
-# transient decks use it. Under trapezoidal integration clkgen's registers flipped at clock
-# edges in some runs; gear holds them at about half as much CPU again.
-TRANSIENT_OPTIONS = ".options klu method=gear"
+# transient decks use it. Trapezoidal integration stays: with 10 fF on clkgen's register nodes it
+# held every register in the runs that had flipped under trap and under gear, at two thirds of
+# gear's CPU time (doc/failures/clkgen-register-flip.md).
+TRANSIENT_OPTIONS = ".options klu"
 
 
 def sensor_lines(cx: float) -> str:

@@ -38,7 +38,26 @@ at tt the 9.00 pF pair read +0.254% at 1 MHz and -0.411% at 2 MHz against -0.079
 under trap. Both are well inside the 1% limit, and gear's runs are the ones that keep every
 register.
 
-Every transient deck now runs with `method=gear` (`TRANSIENT_OPTIONS`, and the quantizer
-bench's own tolerances). The search deck sets xtrtol 7, the conversions' own trtol, in place of
-3 (SAMPLE3). Gear costs about half as much again as trap
-on a conversion, so CI's CPU time rises (README, Simulation time).
+Gear did not end it. In mismatch sample 1 of the search at tt and 2.0 pF, CLR rose 0.9 ns after
+the rising edge at 20.5, 37.5 and 54.5 us, before RSTI. A rerun of that deck with clkgen's nodes
+saved showed the enable register's master loop (e_m1, e_m2 and its keeper's output) jump to its
+other state in a single 0.3 ns time step, with its input rqb and the clock still unchanged.
+Each node holds a femtofarad or two, so the jump moves less charge than chgtol and the time step
+control accepts it.
+
+The storage nodes of clkgen's RST and enable registers (r_m1, r_m2, r_s1, rq, e_m1, e_m2,
+e_s1, en) and of the driver's D latch (dl, db) now carry 10 fF of MIM each. A jump of a loop
+then moves about 18 fC at 1.8 V, and the step is rejected. The same deck with the capacitors
+kept every register. Both methods were then run again on the cases that had failed:
+
+| Run, with the capacitors | trapezoidal | gear |
+|---|---|---|
+| crossing's step at 1 MHz | passed, -0.027% | GEARCROSS |
+| search at ff_hot, 2.0 pF | code 19, as before | code 19 |
+| search at tt, 2.0 pF, nominal and mismatch samples 1 to 4 | code 11 in every one | GEARMM |
+| 136-cycle search, CPU | 253 to 377 s | 375 to 530 s |
+
+The decks keep trapezoidal integration, which costs two thirds of gear's CPU time, and the
+search deck sets xtrtol 7, the conversions' own trtol, in place of 3. Mismatch sample 3, whose
+trial was lost at xtrtol 7 before, ended on code 11. The CPU times in both tables come from runs
+that shared the machine with 6 to 9 others, so they carry the load of their moment.
