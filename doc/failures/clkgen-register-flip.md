@@ -52,10 +52,10 @@ kept every register. Both methods were then run again on the cases that had fail
 
 | Run, with the capacitors | trapezoidal | gear |
 |---|---|---|
-| crossing's step at 1 MHz | passed, -0.027% | GEARCROSS |
+| crossing's step at 1 MHz | passed, -0.027%, 272 s the slowest conversion | passed, +0.162%, 356 s |
 | search at ff_hot, 2.0 pF | code 19, as before | code 19 |
-| search at tt, 2.0 pF, nominal and mismatch samples 1 to 4 | code 11 in every one | GEARMM |
-| 136-cycle search, CPU | 253 to 377 s | 375 to 530 s |
+| search at tt, 2.0 pF, nominal and mismatch samples 1 to 4 | code 11 in every one | code 11 in every one |
+| 136-cycle search, CPU | 253 to 377 s | 369 to 530 s |
 
 The decks keep trapezoidal integration, which costs two thirds of gear's CPU time, and the
 search deck sets xtrtol 7, the conversions' own trtol, in place of 3. Mismatch sample 3, whose
