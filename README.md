@@ -98,7 +98,7 @@ CI's run of aab1b1d.
 
 | Command | What it runs | Time |
 |---|---|---|
-| `make layout` | int1's and capdac's layouts, `build/layout/*.gds`, from `layout/*.tcl` | 4 s |
+| `make layout` | every drawn cell's layout, `build/layout/*.gds`, from `layout/*.tcl` | LAYOUTTIME |
 | `make convert` | the step bench at tt: the 40 fF step at 2.00 and 9.00 pF, at 1 and 2 MHz, eight 100-cycle conversions | 17 min, 21 CPU-min |
 | `make logic` | ilocap_cal's testbench around the model, and its reset test, in Icarus | 2 s |
 | `make flow` | ilocap_cal through the stock OpenROAD flow, timed at slow and fast | 4 min, 3 CPU-min |
@@ -199,6 +199,39 @@ the trunk over its shield and the guards. The cell is 152.75 by 123.70 um (18,89
 extracted netlist has 433 subcircuit devices (295 units, 80 shorted dummies, 58 transistors)
 and 201 capacitors on 39 nodes.
 
+## Layout of int2
+
+![int2 layout](doc/int2_layout.png)
+
+int2 (OTA2, Cs, CI, the load capacitor on Y2, the summing plates C1 and C2 and their switches)
+is drawn by `layout/int2.tcl` in the same way as int1. From west to east it holds the
+capacitors as single MIM squares, a routing channel, a column of switches, the OTA's channel and
+the OTA. OTA2's input pair is a two-row common centroid (dABBAd over dBAABd) in its own n-well
+tied to TAIL, the tail is ABA, the mirror and both cascode pairs are ABBA and the sinks AB, each
+group in its own guard ring. The switches of Cs and CI sit at the top of their column and those
+of C1, C2 and SUM at the bottom beside the plates. VG runs with VSS on both sides in each
+channel, because beside Y2 it added 14 fF across CI and put int2's gain 3% low
+(`doc/failures/int2-layout-trunk-order.md`). Y2, VG and the plates' nets keep their labels, so
+the benches can probe them and the model can find each MIM by the nets it joins.
+
+`signoff/int2.toml` checks the cell on its own, with OTA2's phase-1 loop on the extracted
+netlist, Cs into CI with the latch's input device on SUM. The cell is 86.20 by 116.95 um
+(10,081 um2). Extraction puts 46.8 fF on SUM (32.6 fF of it to the plates' own bottom nets) and
+128 fF on Y2, against the 20 fF that the schematic estimated for each.
+
+## Layout of bias
+
+![bias layout](doc/bias_layout.png)
+
+bias is drawn by `layout/bias.tcl`. The four 14.85 um MIM squares that decouple VBP, VBPC, VBN
+and VBNC run along the top, over a channel of one m3 track a net with every pin at its west
+end. Below it sit the NMOS diodes with dummies (dNPdKd) in one ring, the mirror in another
+(dBCAACBd, with MREF and its two PMOS legs split into two fingers each so that all three have
+their centroid in the middle), VBPC's diode in its own, and the VBP filter resistor as four
+poly bars. `signoff/bias.toml` holds every mirrored current on the extracted cell, read through
+copies of the devices that take it in OTA1, to 5% of the schematic at tt. The cell is 66.65 by
+32.16 um (2,144 um2).
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -218,14 +251,14 @@ and 201 capacitors on 39 nodes.
 | Path | Contents |
 |---|---|
 | `cells/` | xschem schematics of the seven cells |
-| `layout/` | Magic Tcl scripts that draw int1 and capdac, their shared procedures, and the script of their pictures |
+| `layout/` | Magic Tcl scripts that draw int1, capdac, int2, quant and bias, their shared procedures, and the script of their pictures |
 | `spice/ilocap.spice` | top level |
 | `rtl/ilocap_cal.sv` | start-up search |
 | `model/` | real-number SystemVerilog model of the modulator, and its Icarus drivers |
 | `flow/` | OpenROAD flow configuration and constraints of `ilocap_cal` |
 | `ilocap/` | decimator, behavioural loop, model parameters and the measurements of the command benches |
 | `benches/` | ngspice decks, command benches and the logic's testbenches |
-| `signoff/` | sign-off configurations (the whole IP, and int1 and capdac as drawn), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the whole IP, and each drawn cell on its own), the locked limits and the pending list |
 | `tests/` | tests of the measurements, and the planted faults under `tests/faults/` |
 | `doc/` | datasheet and its plots, design review, crossings, model sweeps, power-up run, notes on design failures |
 
