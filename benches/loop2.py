@@ -12,9 +12,9 @@ from ilocap.loops import check_span, codes, ota2_deck, parse_points, safe_name, 
 
 # Y2 from VCM at the end of phase 2, as a share of VDD. A conversion at x = 0.45 took Y2 from
 # -0.281 to +0.083 V at ss_cold with the latch's trip point at 17 mV, the step bench's
-# conversions stay within about -0.19 to +0.06 V at tt, and the trip point at three sigma of its
-# mismatch moves Y2 by about 50 mV more (3.2 mV for every millivolt at SUM). 0.22 VDD is 0.356 V
-# at 1.62 V.
+# conversions stay within about -0.19 to +0.06 V at tt, and 15 mV of latch offset, the aim for
+# three sigma of its mismatch, moves Y2 by about 50 mV more (3.2 mV for every millivolt at SUM).
+# 0.22 VDD is 0.356 V at 1.62 V.
 SPAN = (-0.22, 0.22)
 LEVELS = 5
 

@@ -295,7 +295,9 @@ class Run:
                     extracted.add(match.group(1))
         if not extracted:
             return "schematic"
-        return "transistors, " + " and ".join(sorted(extracted)) + " extracted"
+        names = sorted(extracted)
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        return "transistors, " + listed + " extracted"
 
     def vdd(self, corner: str) -> float:
         """The supply of a corner, from the step bench's own header."""

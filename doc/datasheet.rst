@@ -194,7 +194,7 @@ Electrical characteristics
 
 .. characteristics start
 
-The figures below come from ``.ci/run`` on a clean clone of commit aab1b1d. Typical is the
+The figures below come from ``.ci/run`` on a clean clone of commit 40b8967. Typical is the
 tt corner, and minimum and maximum are taken over every corner and mismatch sample that
 gave a figure. Limits are the specification's, and the project's own where the
 specification sets none. A stretch limit gates nothing. The energy per conversion is
@@ -219,31 +219,31 @@ computed from the supply current at tt, not measured.
      - 190.2
      - fF
      - none
-     - transistors, capdac and int1 extracted
+     - transistors, bias, capdac, int1 and int2 extracted
    * - Step error, 2.00 pF
      - 40 fF step against 40 fF / Cref, two 100-cycle conversions at the code nearest 2.00 pF, CLK 1 MHz
      - -0.106
-     - -0.079
+     - +0.087
      - +0.538
      - %
      - within ±1
-     - transistors, capdac and int1 extracted
+     - transistors, bias, capdac, int1 and int2 extracted
    * - Step error, 9.00 pF
      - as above, at the code nearest 9.00 pF
-     - -0.079
-     - -0.079
+     - -0.245
+     - -0.245
      - +0.538
      - %
      - within ±1
-     - transistors, capdac and int1 extracted
+     - transistors, bias, capdac, int1 and int2 extracted
    * - Step error, CLK 2 MHz
      - worse of 2.00 and 9.00 pF
-     - -0.106
-     - +0.087
-     - +1.291
+     - -0.411
+     - -0.411
+     - +1.668
      - %
      - stretch within ±1 (missed)
-     - transistors, capdac and int1 extracted
+     - transistors, bias, capdac, int1 and int2 extracted
    * - OTA1 DC gain
      - phase-2 loop, CX 2 and 9 pF, lowest over Y1's span
      - 77.0
@@ -251,36 +251,36 @@ computed from the supply current at tt, not measured.
      - 78.4
      - dB
      - at least 70
-     - transistors, capdac and int1 extracted
+     - transistors, bias, capdac, int1 and int2 extracted
    * - OTA1 phase margin
      - phase-2 loop, worse of CX 2 and 9 pF
-     - 74.5
-     - 80.3
-     - 80.3
+     - 73.1
+     - 80.5
+     - 80.5
      - deg
      - at least 55
-     - transistors, capdac and int1 extracted
+     - transistors, bias, capdac, int1 and int2 extracted
    * - OTA1 phase margin, phase 1
      - unity-gain loop into SNS
      - 75.1
      - 78.2
-     - 78.8
+     - 78.2
      - deg
      - at least 55
-     - transistors, capdac and int1 extracted
+     - transistors, bias, capdac, int1 and int2 extracted
    * - OTA2 phase margin
      - both loop states, worse of CX 2 and 9 pF
-     - 70.0
-     - 76.8
-     - 78.0
+     - 68.9
+     - 79.7
+     - 79.9
      - deg
      - at least 55
-     - transistors, capdac and int1 extracted
+     - transistors, bias, capdac, int1 and int2 extracted
    * - Quantizer resolution time
      - rising CLK edge to a complete decision, inputs from 1 mV down to 0
-     - 5.5
+     - 5.4
      - 7.4
-     - 13.8
+     - 14.8
      - ns
      - at most 20
      - schematic
@@ -307,7 +307,7 @@ computed from the supply current at tt, not measured.
      - +2.9
      - fF
      - within ±40
-     - transistors, capdac and int1 extracted
+     - transistors, bias, capdac, int1 and int2 extracted
    * - Residual after the search, 9.0 pF
      - CX - CZ at the final code (4 mismatch samples at tt included)
      - -12.6
@@ -315,7 +315,7 @@ computed from the supply current at tt, not measured.
      - +1.7
      - fF
      - within ±40
-     - transistors, capdac and int1 extracted
+     - transistors, bias, capdac, int1 and int2 extracted
    * - Residual after the search, 2 to 9 pF
      - largest magnitude of CX - CZ over the sweep (10 mismatch samples at tt included)
      - 16.7
@@ -326,52 +326,52 @@ computed from the supply current at tt, not measured.
      - model
    * - Noise per 256-cycle conversion
      - worse of CX 2.0 and 9.0 pF, estimate from .noise
+     - 31.8
      - 31.9
-     - 32.0
      - 32.7
      - aF rms
      - at most 50, stretch at most 25 (missed)
      - model
    * - Noise per 256-cycle conversion
      - worse of CX 2.0 and 9.0 pF, static-phase .noise estimate
-     - 32.6
-     - 32.6
+     - 32.5
+     - 32.5
      - 33.7
      - aF rms
      - at most 50
-     - transistors, capdac and int1 extracted
+     - transistors, bias, capdac, int1 and int2 extracted
    * - INL
      - over ±80 fF, endpoint-corrected, untrimmed
      - 0.006
-     - 0.008
-     - 0.008
+     - 0.014
+     - 0.014
      - fF
      - at most 0.2
      - model
    * - Model against transistors
      - magnitude of the difference on the 40 fF step
-     - 0.000
-     - 0.000
+     - 0.058
+     - 0.067
      - 0.226
      - fF
      - at most 0.5
-     - model against transistors, capdac and int1 extracted
+     - model against transistors, bias, capdac, int1 and int2 extracted
    * - Supply current
      - largest of the step's four conversions, CLK 1 MHz
-     - 250.2
-     - 261.7
-     - 273.3
+     - 249.9
+     - 261.1
+     - 272.6
      - uA
      - at most 360 at tt
-     - transistors, capdac and int1 extracted
+     - transistors, bias, capdac, int1 and int2 extracted
    * - Energy per conversion
      - 256 cycles at 1 MHz, idd times VDD at tt (computed)
-     - 120.6
-     - 120.6
-     - 120.6
+     - 120.3
+     - 120.3
+     - 120.3
      - nJ
      - none
-     - transistors, capdac and int1 extracted
+     - transistors, bias, capdac, int1 and int2 extracted
    * - Start-up logic bench
      - failed checks around the model
      - 0

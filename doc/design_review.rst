@@ -226,17 +226,20 @@ to 21). The table keeps each failing case with its fix and the test or run that 
      - clkgen makes P1S and P1DS, which rise when fb1 ends the strobe and fall with P1 and P1D,
        and int2 resets SUM and both plates on them. The quant bench's clkgen carries the top's
        switch gates and wire on every phase.
-     - Rows quant_resolve, quant_late_moves and quant_wrong_bits at every corner, with the
-       trip point printed (TRIPS)
+     - Rows quant_resolve, quant_late_moves and quant_wrong_bits at every corner. The trip
+       point hardly moved (+15.1, +16.9 and +8.2 mV in CI's run of 40b8967), because the reset was not what set it: the input pair's
+       channel charge kicks SUM, which floats during the decision, while VCM recovers through
+       its source (row 21).
    * - 19
      - Nothing held OTA2's gain over the swing that Y2 visits. At ss_cold OTA2 read 64.4 dB at
        VCM, 58.0 dB at +0.30 V and 33.6 dB at -0.45 V, and a conversion at x = 0.45 took Y2
        from -0.281 to +0.083 V.
      - minor
      - The step bench prints Y2's span as it prints Y1's. loop2 steps Y2 over +-0.22 VDD in
-       the integrating phase, which takes in that conversion with the latch's trip point at 3
-       sigma, and the project row ota2_gain holds the lowest gain there to 40 dB.
-     - Rows ota2_gain and ota2_pm at every corner (GAINS)
+       the integrating phase, which takes in that conversion with 15 mV of latch offset, and the
+       project row ota2_gain holds the lowest gain there to 40 dB.
+     - Rows ota2_gain and ota2_pm at every corner: 59.2, 53.1 and 62.3 dB and at least 68.9
+       deg in CI's run of 40b8967. The step runs kept Y2 within -0.253 to +0.054 V.
    * - 20
      - REF followed BS as soon as a new bit landed, while DRV still held its phase-2 state, so
        it moved 3.1 ns after P2 opened at ff_hot and 6.5 ns at ss_cold, straddling P1's closing.
@@ -252,5 +255,13 @@ to 21). The table keeps each failing case with its fix and the test or run that 
        trip point at +31.9, +7.7, -10.7 and +14.2 mV, and sample 4 gave a wrong bit. At 3.2 mV of
        Y2 for each millivolt at SUM, a 3-sigma offset moved Y2 to where OTA2 read about 34 dB.
      - minor
-     - QUANTFIX
-     - QUANTTEST
+     - Open. A larger input pair only raised the trip point, since the kick grows with the gate
+       area: 15.0 mV at W 0.42 and 39.2 mV at W 1.68 at tt. A static preamp ahead of the latch
+       (an nfet_01v8_lvt pair of W 16.8 L 0.5 with poly loads, about 6 uA) takes the kick on
+       outputs of equal impedance and gives about 3.4 mV sigma by Pelgrom's law. It was sized
+       and tried outside this tree, where the quant bench read its trip point at +0.14, +1.36
+       and -1.23 mV (tt, ss_cold, ff_hot) and at +4.54, +2.65 and -4.54 mV in three distinct
+       fixed-seed samples at tt. It has not run in the whole circuit yet, so the cell stays as
+       it was.
+     - ``signoff/pending`` (quant_offset_mismatch). The span of row 19 allows for 15 mV of
+       offset at SUM, which the present latch exceeds at 3 sigma.

@@ -22,90 +22,95 @@ cancels the baseline.
 
 ## Results
 
-The figures below come from `make test`, run by `.ci/run` on a clean clone of commit aab1b1d
-with an empty HOME, at the corner of each column. In those runs int1 and capdac are their
-extracted layouts (capacitance only) and every other cell its schematic, with junction areas and
-estimated wire loads. All three configurations ended with SIGNOFF PASS. The schematic lines
-that earlier versions of this table gave beside the extracted ones came from circuits that have
-since changed, and they were not run again.
+The figures below come from `make test`, run by `.ci/run` on a clean clone of commit 40b8967
+with an empty HOME, at the corner of each column. In those runs int1, capdac, int2 and bias are
+their extracted layouts (capacitance only) and quant, clkgen and driver their schematics, with
+junction areas and estimated wire loads. All six configurations ended with SIGNOFF PASS.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| step, worse of 2 and 9 pF | within 1% | extracted int1 and capdac | -0.08% | +0.54% | -0.11% |
-| step_2mhz (stretch) | within 1% | extracted int1 and capdac | +0.09% | +1.29% | -0.11% |
-| ota1_gain, lowest over Y1's span | at least 70 dB | extracted int1 and capdac | 78.4 dB | 77.0 dB | 78.3 dB |
-| ota1_pm, phase-2 loop, worst baseline | at least 55 deg | extracted int1 and capdac | 80.3 deg | 74.5 deg | 78.5 deg |
-| ota1_pm_phase1, unity-gain loop | at least 55 deg | extracted int1 and capdac | 78.2 deg | 78.8 deg | 75.1 deg |
-| ota2_pm, both loop states | at least 55 deg | extracted int1 and capdac | 76.8 deg | 78.0 deg | 70.0 deg |
-| residual at 2.0 pF | within 40 fF | extracted int1 and capdac | -7.1 fF | +0.3 fF | +2.9 fF |
-| residual at 9.0 pF | within 40 fF | extracted int1 and capdac | -11.5 fF | +1.7 fF | -2.9 fF |
-| residual_mismatch, 4 samples at 2.0 and 9.0 pF | within 40 fF | extracted int1 and capdac | -12.6 to -6.2 fF | | |
-| idd, supply current | at most 360 uA | extracted int1 and capdac | 261.7 uA | | |
-| noise_bench, per 256-cycle conversion, estimate from .noise | at most 50 aF | extracted int1 and capdac | 32.6 aF | 33.7 aF | 32.9 aF |
-| quant_resolve, 1 mV down to zero | at most 20 ns | schematic | 7.4 ns | 13.8 ns | 5.5 ns |
+| step, worse of 2 and 9 pF | within 1% | extracted int1, capdac, int2, bias | -0.25% | +0.54% | -0.11% |
+| step_2mhz (stretch) | within 1% | extracted int1, capdac, int2, bias | -0.41% | +1.67% | -0.40% |
+| ota1_gain, lowest over Y1's span | at least 70 dB | extracted int1, capdac, int2, bias | 78.4 dB | 77.0 dB | 78.4 dB |
+| ota1_pm, phase-2 loop, worst baseline | at least 55 deg | extracted int1, capdac, int2, bias | 80.5 deg | 73.1 deg | 78.8 deg |
+| ota1_pm_phase1, unity-gain loop | at least 55 deg | extracted int1, capdac, int2, bias | 78.2 deg | 78.2 deg | 75.1 deg |
+| ota2_pm, both loop states | at least 55 deg | extracted int1, capdac, int2, bias | 79.7 deg | 79.9 deg | 68.9 deg |
+| ota2_gain, lowest over +-0.22 VDD of Y2 | at least 40 dB | extracted int1, capdac, int2, bias | 59.2 dB | 53.1 dB | 62.3 dB |
+| residual at 2.0 pF | within 40 fF | extracted int1, capdac, int2, bias | -7.1 fF | +0.3 fF | +2.9 fF |
+| residual at 9.0 pF | within 40 fF | extracted int1, capdac, int2, bias | -11.5 fF | +1.7 fF | -2.9 fF |
+| residual_mismatch, 4 samples at 2.0 and 9.0 pF | within 40 fF | extracted int1, capdac, int2, bias | -12.6 to -6.2 fF | | |
+| idd, supply current | at most 360 uA | extracted int1, capdac, int2, bias | 261.1 uA | | |
+| noise_bench, per 256-cycle conversion, estimate from .noise | at most 50 aF | extracted int1, capdac, int2, bias | 32.5 aF | 33.7 aF | 32.7 aF |
+| quant_resolve, 1 mV down to zero | at most 20 ns | schematic | 7.4 ns | 14.8 ns | 5.4 ns |
 | quant_late_moves | 0 | schematic | 0 | 0 | 0 |
 | quant_wrong_bits | 0 | schematic | 0 | 0 | 0 |
 | capdac_steps, largest over smallest code step | at most 1.1 | extracted capdac | 1.0109 | 1.0094 | 1.0127 |
-| noise, per 256-cycle conversion | at most 50 aF | model | 32.0 aF | 32.7 aF | 31.9 aF |
-| noise_25af (stretch) | at most 25 aF | model | 32.0 aF | 32.7 aF | 31.9 aF |
-| inl, over +-80 fF, endpoint-corrected | at most 0.2 fF | model | 0.0077 fF | 0.0058 fF | 0.0056 fF |
-| residual_model, 2 to 9 pF, 10 mismatch samples at tt | within 40 fF | model | 18.8 to 21.4 fF | | |
+| noise, per 256-cycle conversion | at most 50 aF | model | 31.9 aF | 32.7 aF | 31.8 aF |
+| noise_25af (stretch) | at most 25 aF | model | 31.9 aF | 32.7 aF | 31.8 aF |
+| inl, over +-80 fF, endpoint-corrected | at most 0.2 fF | model | 0.014 fF | 0.0058 fF | 0.0056 fF |
+| residual_model, 2 to 9 pF, 10 mismatch samples at tt | within 40 fF | model | 18.8 to 22.3 fF | | |
 | residual_model_corners, 2 to 9 pF | at most 30 fF | model | | 23.3 fF | 16.7 fF |
-| vcm_noise, VCM's share at 9 pF | at most 10 aF | model | 9.13 aF | 8.95 aF | 9.74 aF |
-| vcm_noise_bypassed, VCM filter bypassed | at least 30 aF | model | 44.7 aF | 49.8 aF | 40.6 aF |
-| agreement, model against transistors on the step | at most 0.5 fF | model, extracted int1 and capdac | 0.000 fF | 0.226 fF | 0.000 fF |
+| vcm_noise, VCM's share at 9 pF | at most 10 aF | model | 9.13 aF | 8.95 aF | 9.73 aF |
+| vcm_noise_bypassed, VCM filter bypassed | at least 30 aF | model | 44.5 aF | 49.7 aF | 40.4 aF |
+| agreement, model against transistors on the step | at most 0.5 fF | model, extracted int1, capdac, int2, bias | 0.067 fF | 0.226 fF | 0.058 fF |
 | logic_bench and logic_reset | 0 | logic, Icarus | 0 and 0 | | |
 | flow_violations | 0 | stock OpenROAD flow | 0 | | |
 | flow_setup and flow_hold, slow and fast, 5% derate | at least 0 ns | stock OpenROAD flow | 146.8 and 0.104 ns | | |
-| int1_ota_gain, int1 alone (`signoff/int1.toml`) | at least 70 dB | extracted int1 | 80.2 dB | 79.4 dB | 80.1 dB |
+| int1_ota_gain, int1 alone (`signoff/int1.toml`) | at least 70 dB | extracted int1 | 80.2 dB | 79.4 dB | 80.2 dB |
 | int1_ota_pm, int1 alone | at least 55 deg | extracted int1 | 84.2 deg | 71.4 deg | 84.5 deg |
 | capdac_drawn_steps, capdac alone (`signoff/capdac.toml`) | at most 1.1 | extracted capdac | 1.0109 | 1.0094 | 1.0127 |
+| int2_ota_pm, OTA2's phase-1 loop, int2 alone (`signoff/int2.toml`) | at least 55 deg | extracted int2 | 99.8 deg | 83.2 deg | 85.0 deg |
+| bias_mirror_currents, worst deviation from tt, bias alone (`signoff/bias.toml`) | at most 5% | extracted bias | 0.63% | 4.49% | 3.17% |
 
 The step is the worse of two pairs of 100-cycle conversions, 2.00 to 2.04 pF and 9.00 to
 9.04 pF, each at the code nearest its lower baseline. OTA1's gain is its lowest over Y1 from
 0.13 VDD below to 0.125 VDD above VCMF, both baselines with their codes, with int2 and the latch
-as its load. The noise is an estimate from .noise, since ngspice has no periodic noise analysis.
-The model draws each cycle's noise from that estimate and reads the rms of 1250 conversions at
-each baseline, which has a standard error of 2% (noise_sigma_af, 0.64 aF at tt). OTA1 sources
-21.9 uA and sinks 29.8 uA into a held Y1 at tt (ota1_source_ua and ota1_sink_ua), and the model
-slews at the smaller. Rows quant_*, noise_bench, capdac_steps, ota1_pm_phase1,
-residual_model_corners and vcm_noise* are the project's own. `signoff/int1.toml` and
-`signoff/capdac.toml` also passed DRC (the kit's KLayout deck and Magic's full rules, zero
-errors) and LVS on the drawn cells: int1 is 46,697 um2 (233.9 by 199.7 um) and capdac
-18,895 um2 (152.75 by 123.70 um). All four planted faults were caught: the bias cell's cascode
-diode (ota1_gain), a CapDAC bit built of half its units in schematic and layout
-(residual_model_corners), the search's keep threshold (logic_bench) and int1's layout (LVS).
+as its load. OTA2's gain is its lowest over Y2 from 0.22 VDD below to 0.22 VDD above VCM. In the
+step runs Y2 stayed within -0.253 to +0.054 V of VCM, lowest at ss_cold and 2 MHz. The noise is
+an estimate from .noise, since ngspice has no periodic noise analysis. The model draws each
+cycle's noise from that estimate and reads the rms of 1250 conversions at each baseline, which
+has a standard error of 2% (noise_sigma_af, 0.64 aF at tt). Rows quant_*, noise_bench,
+capdac_steps, ota1_pm_phase1, ota2_gain, residual_model_corners and vcm_noise* are the
+project's own. The configurations of the drawn cells also passed DRC (the kit's KLayout deck
+and Magic's full rules, zero errors) and LVS. All four planted faults were caught: the bias
+cell's VBNC diode drawn at L 1 in schematic and layout (ota1_gain), a CapDAC bit built of half
+its units in schematic and layout (residual_model_corners), the search's keep threshold
+(logic_bench) and int1's layout (LVS).
 
-Two stretch rows are missed: noise_25af at every corner, and step_2mhz at ss_cold (+1.29%).
-vcm_noise at ff_hot (9.74 aF) is close to its limit of 10 aF. In CI's run of 180b59f, with the
-CapDAC's schematic and the earlier int1, it read 9.4 aF. The drawn CapDAC puts 167 fF of straps,
-trunk and guards on SNS against the schematic's 50 fF wire estimate, and its units extract 6%
-larger.
+Every conversion and search also checks that RSTI and CLR follow RST as clkgen registers it, so
+a register that flips in the solver fails the run (`doc/failures/clkgen-register-flip.md`).
+None did in this run. The quantizer's trip point reads +15.1, +16.9 and +8.2 mV at tt, ss_cold
+and ff_hot. Its spread under mismatch is still about 15 mV sigma, and a redesign with a preamp
+is open in `signoff/pending`.
+
+Two stretch rows are missed: noise_25af at every corner, and step_2mhz at ss_cold (+1.67%).
+vcm_noise at ff_hot (9.73 aF) is close to its limit of 10 aF.
 
 `doc/datasheet.rst` gives the electrical characteristics from the same run, with its plots.
 `signoff/pending` lists the open items. `doc/crossings.rst` has each block's figures at the
-crossings of the ranges, `doc/model_sweeps.rst` the model's long sweeps and `doc/powerup.rst`
-the power-up run. Those three were written by `make crossings`, `make model-sweeps` and `make
-powerup` on a fresh clone of commit bcbb242, whose circuits and benches are those of aab1b1d.
+crossings of the ranges and `doc/powerup.rst` the power-up run, both written by `make crossings`
+and `make powerup` on the same clean clone of 40b8967. `doc/model_sweeps.rst`, the model's long
+sweeps, comes from a fresh clone of commit bcbb242 and was not run again.
 
 ## Use
 
-Each target builds what it simulates first: the netlists from `cells/`, and the layouts of int1
-and capdac, which every whole-circuit bench simulates extracted. The times come from a fresh clone
-of commit bcbb242 with an empty HOME on the 8-core machine that CI uses, where the long targets
-ran side by side, so their wall times include each other's load. `make test`'s time is that of
-CI's run of aab1b1d.
+Each target builds what it simulates first: the netlists from `cells/`, and the layouts of the
+drawn cells, which every whole-circuit bench simulates extracted. `make test`'s time is that of
+the clean-clone `.ci/run` of 40b8967, and `make powerup` and `make crossings` ran side by side
+on that clone after it, so their wall times include each other's load. The other times come from
+a fresh clone of commit bcbb242, whose convert, logic, flow and model runs had fewer drawn cells,
+and were not taken again.
 
 | Command | What it runs | Time |
 |---|---|---|
-| `make layout` | every drawn cell's layout, `build/layout/*.gds`, from `layout/*.tcl` | LAYOUTTIME |
+| `make layout` | every drawn cell's layout, `build/layout/*.gds`, from `layout/*.tcl` | 4 s |
 | `make convert` | the step bench at tt: the 40 fF step at 2.00 and 9.00 pF, at 1 and 2 MHz, eight 100-cycle conversions | 17 min, 21 CPU-min |
 | `make logic` | ilocap_cal's testbench around the model, and its reset test, in Icarus | 2 s |
 | `make flow` | ilocap_cal through the stock OpenROAD flow, timed at slow and fast | 4 min, 3 CPU-min |
 | `make model-sweeps` | the model's block runs at tt, then its long sweeps, into `doc/model_sweeps.rst` | 5 min, 3 CPU-min |
-| `make powerup` | the search after a power-up ramp against a settled one at every corner, into `doc/powerup.rst` | 16 min, 49 CPU-min |
-| `make crossings` | each block's shortest bench at the five crossings, into `doc/crossings.rst` | 41 min, 155 CPU-min |
-| `make test` | the check that CI runs: the tests, then `signoff run` on each `signoff/*.toml` | 34 min, 221 CPU-min |
+| `make powerup` | the search after a power-up ramp against a settled one at every corner, into `doc/powerup.rst` | POWERUPTIME |
+| `make crossings` | each block's shortest bench at the five crossings, into `doc/crossings.rst` | CROSSTIME |
+| `make test` | the check that CI runs: the tests, then `signoff run` on each `signoff/*.toml` | 38 min, 202 CPU-min |
 | `make datasheet RUN='...'` | the datasheet's table and plots from the last `make test`, which it needs | 3 s |
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. Only a run whose last
@@ -125,6 +130,12 @@ OTA1's offset and the 22 pF on SNS produce no charge. int2 samples Y1 at the end
 integrates it in phase 1, and the latch decides on a passive sum of Y1 and Y2 at the rising CLK
 edge. In the loop's normalised units the sum weights the first integrator by
 c = 2. BS = 1 makes REF fall in the next phase 2.
+
+The summing node and its two plates are reset to VCM on P1S and P1DS, which clkgen raises only
+when the strobe ends and drops with P1 and P1D, so the latch's input stands still while it
+decides. The driver takes BS through a latch that is open while DRV is low and holds while DRV
+is high. REF therefore moves on DRV's edges, or in phase 1 when a late bit lands after DRV has
+fallen, and never in the gap between P2 opening and P1 closing.
 
 RST is registered on the rising CLK edge. While it is high, both integrators are reset and the
 SR latch is cleared. The latch does not fire at the edge that releases the reset, so the first
@@ -265,26 +276,27 @@ copies of the devices that take it in OTA1, to 5% of the schematic at tt. The ce
 ## Simulation time
 
 CI must finish within 120 minutes, and a later machine may have only two cores, so `.ci/run`
-is held to 180 CPU-minutes of user time. It is over. On a clean clone of commit aab1b1d with an
-empty HOME, on this 8-core machine with nothing else of note running, `time .ci/run` gave 34 minutes of
-wall time and 221 CPU-minutes of user time, with SIGNOFF PASS on every configuration. signoff
-runs every corner and sample of a bench side by side on every core, and each bench runs its own
+is held to 180 CPU-minutes of user time. It is over. On a clean clone of commit 40b8967 with an
+empty HOME, on this 8-core machine, `time .ci/run` gave 38 minutes of wall time and 202
+CPU-minutes of user time, with SIGNOFF PASS on every configuration. A quantizer bench of two to
+three processes outside CI shared the machine for its first ten minutes. signoff runs every
+corner and sample of a bench side by side on every core, and each bench runs its own
 simulations one after another, so no more than eight run at once. The figures per run are
 ngspice's own analysis time (the model bench's own count for the model) from that CI run.
 
 | Run | CPU per run | Runs in CI | CPU in CI |
 |---|---|---|---|
-| 100-cycle conversion at 1 MHz | 156 to 176 s | 12 in step, 6 in agree | 59 min in step, with the 2 MHz runs |
-| 100-cycle conversion at 2 MHz | 123 to 143 s | 12 in step | |
-| 136-cycle search (calib) | 335 to 400 s | 14 | 87 min |
-| model bench, corner and mismatch sample | 118 to 138 s and 78 to 108 s | 3 and 10, and 2 for a fault | about 26 min |
-| agreement bench | two conversions and the model's block runs | 3 | 17 min |
-| quantizer bench, nine decks at reltol 1e-6 | about 7.5 min | 3 | about 23 min |
+| 100-cycle conversion at 1 MHz | 205 to 236 s | 12 in step, 6 in agree | 44 min in step, 21 min in agree |
+| 100-cycle conversion at 2 MHz | 162 to 192 s | 12 in step | 36 min |
+| 136-cycle search (calib) | 290 to 328 s | 14 | 71 min |
+| model bench, corner and mismatch sample | 130 to 146 s and 82 to 96 s | 3 and 10, and 2 for a fault | 22 min, and the fault's |
+| quantizer bench, nine decks at reltol 1e-6 | about 9 min | 3 | about 27 min |
 
-The plan allows one thread 2 minutes for a conversion and 4 for the search, so both still
-miss it, by less than before (183 and 589 s at tt). The search takes most of what is over. It
-carries the start-up logic in d_cosim, and ngspice cuts the time step control's trtol from 7 to
-1 once any XSPICE device is present, which doubles the time points. The search deck sets 3,
-because at 7 one mismatch sample lost a trial's reset and ended four codes low. The story of
-each lever, with its A/B runs, is in `doc/failures/ci-cpu-time.md`. The seven cells hold 324
-transistors, 136 of them in clkgen, whose delay chains are the next lever.
+A conversion costs more than in the run of aab1b1d (156 to 176 s), because int2 and bias are now
+extracted and clkgen carries more devices, and the search costs less (335 to 400 s), because
+it runs at the conversions' trtol of 7 in place of 3. The plan allows one thread 2 minutes for a
+conversion and 4 for the search, so both still miss it. Every deck keeps trapezoidal
+integration: gear held the registers no better and cost about half as much again
+(`doc/failures/clkgen-register-flip.md`). The story of each earlier lever, with its A/B runs,
+is in `doc/failures/ci-cpu-time.md`. The seven cells hold 348 transistors, 154 of them in
+clkgen, whose delay chains are the next lever.
