@@ -262,7 +262,7 @@ copies of the devices that take it in OTA1, to 5% of the schematic at tt. The ce
 | Path | Contents |
 |---|---|
 | `cells/` | xschem schematics of the seven cells |
-| `layout/` | Magic Tcl scripts that draw int1, capdac, int2, quant and bias, their shared procedures, and the script of their pictures |
+| `layout/` | Magic Tcl scripts that draw int1, capdac, int2 and bias, their shared procedures, and the script of their pictures |
 | `spice/ilocap.spice` | top level |
 | `rtl/ilocap_cal.sv` | start-up search |
 | `model/` | real-number SystemVerilog model of the modulator, and its Icarus drivers |

@@ -56,3 +56,8 @@ The whole `.ci/run` on a clean clone of commit aab1b1d, on an idle 8-core machin
 34 minutes of wall time and 221 CPU-minutes of user time, and ended with SIGNOFF PASS on every
 configuration. That is still over the 180 CPU-minutes that a two-core machine allows. The
 search alone takes 87 of them, and `signoff/pending` keeps the item open.
+
+Once clkgen's register nodes carried their capacitors (`clkgen-register-flip.md`), the search
+ran at xtrtol 7 in every sample, and the whole `.ci/run` on a clean clone of commit 40b8967,
+with int2 and bias drawn and extracted as well, took 38 minutes and 202 CPU-minutes. A
+conversion now costs 205 to 236 s at 1 MHz and a search 290 to 328 s.
