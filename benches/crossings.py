@@ -8,6 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ilocap.bench import drawn_text  # noqa: E402
+
 CONFIG = "benches/crossings.toml"
 CORNERS = ["ss_hot_low", "ff_hot_low", "ff_cold_high", "ss_cold_rc_low", "ff_hot_rc_high"]
 BENCHES = ["loop1", "loop1_phase1", "loop2", "capdac", "quant", "noise", "step"]
@@ -97,9 +101,8 @@ def main() -> None:
         "Written by ``benches/crossings.py`` (``make crossings``) from the figures of",
         "``signoff sim benches/crossings.toml BENCH --corner ...``, one run of each block's",
         "shortest bench at the crossings of the supply, temperature and passive ranges that the",
-        "three sign-off corners do not reach. int1 and capdac are simulated from their extracted",
-        "layouts and every other cell from its schematic. The step bench stands for clkgen and",
-        "the driver.",
+        "three sign-off corners do not reach. The step bench stands for clkgen and the driver.",
+        drawn_text(),
         "A figure marked missed is listed in ``signoff/pending``.",
         "",
         ".. list-table::",

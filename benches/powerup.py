@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilocap.bench import ROOT, Setup  # noqa: E402
+from ilocap.bench import ROOT, Setup, drawn_text  # noqa: E402
 from ilocap.measure import parse_figures  # noqa: E402
 from ilocap.search import compile_logic, run_search  # noqa: E402
 
@@ -39,8 +39,9 @@ def record() -> None:
         f"``{' '.join(command[:-2])}``. Each corner runs the start-up search at",
         f"CX = {CX * 1e12:.1f} pF twice: once from a settled start, as the calib bench does, and",
         f"once with VDD, VCM and IBIAS ramped from zero over {RAMP * 1e6:.0f} us and RST_N held",
-        f"low for {WAIT * 1e6:.0f} us more. int1 and capdac are their extracted layouts and",
-        "every other cell its schematic. The VCMF error is VCMF - VCM one cycle before START.",
+        f"low for {WAIT * 1e6:.0f} us more. The VCMF error is VCMF - VCM one cycle before",
+        "START.",
+        drawn_text(),
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -443,8 +443,8 @@ Power-up
 
 ``make powerup`` runs the search at 9.0 pF at each corner twice, once from a settled start and
 once with VDD, VCM and IBIAS ramped from zero over 10 us and RST_N released 101.5 us after the ramp
-began. Both ended on the same code at every corner (203 at tt, 169 at ss_cold and 246 at
-ff_hot), and ``doc/powerup.rst`` records the run. While INT_RST holds the integrators reset,
-VCMF rests a few millivolts to a few tens of millivolts below VCM (18 mV at tt, 31 mV at ff_hot
-one cycle before START), and at tt it returned to within about 1 mV of VCM once the modulator ran.
-The first trials of the search absorb that drift.
+began. On a clean clone of commit 40b8967 both ended on the same code at every corner (189 at tt,
+158 at ss_cold and 226 at ff_hot), and ``doc/powerup.rst`` records the run. While INT_RST holds
+the integrators reset, VCMF rests a few millivolts to a few tens of millivolts below VCM (15 mV
+at tt, 23 mV at ff_hot one cycle before START). The first trials of the search absorb that
+drift.

@@ -5,8 +5,9 @@ Written by ``benches/powerup.py`` (``make powerup``) from
 ``signoff sim benches/powerup.toml powerup --corner tt,ss_cold,ff_hot``. Each corner runs the start-up search at
 CX = 9.0 pF twice: once from a settled start, as the calib bench does, and
 once with VDD, VCM and IBIAS ramped from zero over 10 us and RST_N held
-low for 90 us more. int1 and capdac are their extracted layouts and
-every other cell its schematic. The VCMF error is VCMF - VCM one cycle before START.
+low for 90 us more. The VCMF error is VCMF - VCM one cycle before
+START.
+The drawn cells (int1, capdac, int2 and bias) are simulated from their extracted layouts, and every other cell from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -20,18 +21,18 @@ every other cell its schematic. The VCMF error is VCMF - VCM one cycle before ST
    * - tt
      - 189
      - 189
-     - -17.482
+     - -14.804
      - 102.0
      - same code
    * - ss_cold
      - 158
      - 158
-     - -6.020
+     - -5.992
      - 102.0
      - same code
    * - ff_hot
      - 226
      - 226
-     - -27.721
+     - -22.873
      - 102.0
      - same code

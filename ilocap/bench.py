@@ -47,6 +47,23 @@ class Setup:
                 f".include {TOP}\n")
 
 
+def drawn_cells() -> list[str]:
+    """The cells that the whole circuit's benches simulate from their layouts."""
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "ilocap.toml").read_text())
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+
+
+def drawn_text() -> str:
+    """The sentence that the benches' documents give about the netlists they simulate."""
+    names = drawn_cells()
+    if not names:
+        return "Every cell is simulated from its schematic."
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return (f"The drawn cells ({listed}) are simulated from their extracted layouts, and every "
+            "other cell from its schematic.")
+
+
 def run_ngspice(setup: Setup, name: str, deck: str) -> str:
     """Run one deck in the bench's folder and return its log; any error fails."""
     path = setup.workdir / f"{name}.sp"
