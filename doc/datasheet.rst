@@ -438,6 +438,12 @@ The plots are written by ``doc/datasheet.py`` from the same run as the table.
 .. image:: int1_layout.png
    :alt: layout of int1
 
+.. image:: int2_layout.png
+   :alt: layout of int2
+
+.. image:: bias_layout.png
+   :alt: layout of bias
+
 Power-up
 --------
 
