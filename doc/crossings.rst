@@ -4,9 +4,8 @@ Crossings
 Written by ``benches/crossings.py`` (``make crossings``) from the figures of
 ``signoff sim benches/crossings.toml BENCH --corner ...``, one run of each block's
 shortest bench at the crossings of the supply, temperature and passive ranges that the
-three sign-off corners do not reach. int1 and capdac are simulated from their extracted
-layouts and every other cell from its schematic. The step bench stands for clkgen and
-the driver.
+three sign-off corners do not reach. The step bench stands for clkgen and the driver.
+The drawn cells (int1, capdac, int2 and bias) are simulated from their extracted layouts, and every other cell from its schematic.
 A figure marked missed is listed in ``signoff/pending``.
 
 .. list-table::
@@ -20,102 +19,127 @@ A figure marked missed is listed in ``signoff/pending``.
    * - loop1
      - ota1_gain
      - ss, 70 C, 1.62 V, res and cap high
-     - 73.8339 dB
+     - 73.8366 dB
      - met
    * - loop1
      - ota1_gain
      - ff, 70 C, 1.62 V, res and cap low
-     - 74.806 dB
+     - 74.8145 dB
      - met
    * - loop1
      - ota1_gain
      - ff, 0 C, 1.98 V, res and cap low
-     - 79.5721 dB
+     - 79.5886 dB
      - met
    * - loop1
      - ota1_gain
      - ss, 0 C, 1.62 V, res and cap low
-     - 77.2304 dB
+     - 77.245 dB
      - met
    * - loop1
      - ota1_gain
      - ff, 70 C, 1.98 V, res and cap high
-     - 77.0088 dB
+     - 77.0574 dB
      - met
    * - loop1
      - ota1_pm
      - ss, 70 C, 1.62 V, res and cap high
-     - 80.5781 deg
+     - 80.4845 deg
      - met
    * - loop1
      - ota1_pm
      - ff, 70 C, 1.62 V, res and cap low
-     - 78.4037 deg
+     - 78.7229 deg
      - met
    * - loop1
      - ota1_pm
      - ff, 0 C, 1.98 V, res and cap low
-     - 79.098 deg
+     - 79.4725 deg
      - met
    * - loop1
      - ota1_pm
      - ss, 0 C, 1.62 V, res and cap low
-     - 71.7271 deg
+     - 70.2407 deg
      - met
    * - loop1
      - ota1_pm
      - ff, 70 C, 1.98 V, res and cap high
-     - 79.9256 deg
+     - 80.2122 deg
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ss, 70 C, 1.62 V, res and cap high
-     - 80.3526 deg
+     - 80.1549 deg
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ff, 70 C, 1.62 V, res and cap low
-     - 75.6156 deg
+     - 75.5778 deg
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ff, 0 C, 1.98 V, res and cap low
-     - 75.9641 deg
+     - 75.9896 deg
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ss, 0 C, 1.62 V, res and cap low
-     - 76.1356 deg
+     - 75.4496 deg
      - met
    * - loop1_phase1
      - ota1_pm_phase1
      - ff, 70 C, 1.98 V, res and cap high
-     - 76.9118 deg
+     - 76.9449 deg
      - met
    * - loop2
      - ota2_pm
      - ss, 70 C, 1.62 V, res and cap high
-     - 79.8008 deg
+     - 82.4402 deg
      - met
    * - loop2
      - ota2_pm
      - ff, 70 C, 1.62 V, res and cap low
-     - 72.0247 deg
+     - 71.2216 deg
      - met
    * - loop2
      - ota2_pm
      - ff, 0 C, 1.98 V, res and cap low
-     - 73.0225 deg
+     - 76.0889 deg
      - met
    * - loop2
      - ota2_pm
      - ss, 0 C, 1.62 V, res and cap low
-     - 75.1819 deg
+     - 77.37 deg
      - met
    * - loop2
      - ota2_pm
      - ff, 70 C, 1.98 V, res and cap high
-     - 73.3319 deg
+     - 72.024 deg
+     - met
+   * - loop2
+     - ota2_gain
+     - ss, 70 C, 1.62 V, res and cap high
+     - 41.534 dB
+     - met
+   * - loop2
+     - ota2_gain
+     - ff, 70 C, 1.62 V, res and cap low
+     - 48.4241 dB
+     - met
+   * - loop2
+     - ota2_gain
+     - ff, 0 C, 1.98 V, res and cap low
+     - 65.257 dB
+     - met
+   * - loop2
+     - ota2_gain
+     - ss, 0 C, 1.62 V, res and cap low
+     - 53.177 dB
+     - met
+   * - loop2
+     - ota2_gain
+     - ff, 70 C, 1.98 V, res and cap high
+     - 62.2584 dB
      - met
    * - capdac
      - capdac_steps
@@ -145,27 +169,27 @@ A figure marked missed is listed in ``signoff/pending``.
    * - quant
      - quant_resolve
      - ss, 70 C, 1.62 V, res and cap high
-     - 11.941 ns
+     - 13.132 ns
      - met
    * - quant
      - quant_resolve
      - ff, 70 C, 1.62 V, res and cap low
-     - 7.386 ns
+     - 8.293 ns
      - met
    * - quant
      - quant_resolve
      - ff, 0 C, 1.98 V, res and cap low
-     - 4.874 ns
+     - 4.875 ns
      - met
    * - quant
      - quant_resolve
      - ss, 0 C, 1.62 V, res and cap low
-     - 15.145 ns
+     - 15.02 ns
      - met
    * - quant
      - quant_resolve
      - ff, 70 C, 1.98 V, res and cap high
-     - 5.483 ns
+     - 5.434 ns
      - met
    * - quant
      - quant_late_moves
@@ -220,32 +244,82 @@ A figure marked missed is listed in ``signoff/pending``.
    * - noise
      - noise_bench
      - ss, 70 C, 1.62 V, res and cap high
-     - 39.16 aF
+     - 39.06 aF
      - met
    * - noise
      - noise_bench
      - ff, 70 C, 1.62 V, res and cap low
-     - 40.24 aF
+     - 40.11 aF
      - met
    * - noise
      - noise_bench
      - ff, 0 C, 1.98 V, res and cap low
-     - 28.44 aF
+     - 28.35 aF
      - met
    * - noise
      - noise_bench
      - ss, 0 C, 1.62 V, res and cap low
-     - 34.14 aF
+     - 34.05 aF
      - met
    * - noise
      - noise_bench
      - ff, 70 C, 1.98 V, res and cap high
-     - 32.2 aF
+     - 32.11 aF
+     - met
+   * - step
+     - step_tt
+     - ss, 70 C, 1.62 V, res and cap high
+     - 0.1614 %
+     - met
+   * - step
+     - step_tt
+     - ff, 70 C, 1.62 V, res and cap low
+     - 0.0393 %
+     - met
+   * - step
+     - step_tt
+     - ff, 0 C, 1.98 V, res and cap low
+     - 0.1849 %
+     - met
+   * - step
+     - step_tt
+     - ss, 0 C, 1.62 V, res and cap low
+     - 0.3306 %
+     - met
+   * - step
+     - step_tt
+     - ff, 70 C, 1.98 V, res and cap high
+     - -0.0268 %
+     - met
+   * - step
+     - step
+     - ss, 70 C, 1.62 V, res and cap high
+     - 0.1614 %
+     - met
+   * - step
+     - step
+     - ff, 70 C, 1.62 V, res and cap low
+     - 0.0393 %
+     - met
+   * - step
+     - step
+     - ff, 0 C, 1.98 V, res and cap low
+     - 0.1849 %
+     - met
+   * - step
+     - step
+     - ss, 0 C, 1.62 V, res and cap low
+     - 0.3306 %
+     - met
+   * - step
+     - step
+     - ff, 70 C, 1.98 V, res and cap high
+     - -0.0268 %
      - met
    * - step
      - step_2mhz
      - ss, 70 C, 1.62 V, res and cap high, fclk=2000000.0
-     - 0.3497 %
+     - 0.5379 %
      - met
    * - step
      - step_2mhz
@@ -255,90 +329,40 @@ A figure marked missed is listed in ``signoff/pending``.
    * - step
      - step_2mhz
      - ff, 0 C, 1.98 V, res and cap low, fclk=2000000.0
-     - 1.3515 %
-     - missed (stretch row)
+     - -0.2526 %
+     - met
    * - step
      - step_2mhz
      - ss, 0 C, 1.62 V, res and cap low, fclk=2000000.0
-     - 0.9139 %
+     - 0.7681 %
      - met
    * - step
      - step_2mhz
      - ff, 70 C, 1.98 V, res and cap high, fclk=2000000.0
-     - -0.4033 %
+     - -0.215 %
      - met
    * - step
-     - step_tt
-     - ss, 70 C, 1.62 V, res and cap high
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
-   * - step
-     - step_tt
-     - ff, 70 C, 1.62 V, res and cap low
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
-   * - step
-     - step_tt
-     - ff, 0 C, 1.98 V, res and cap low
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
-   * - step
-     - step_tt
-     - ss, 0 C, 1.62 V, res and cap low
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
-   * - step
-     - step_tt
-     - ff, 70 C, 1.98 V, res and cap high
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
-   * - step
-     - step
-     - ss, 70 C, 1.62 V, res and cap high
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
-   * - step
-     - step
-     - ff, 70 C, 1.62 V, res and cap low
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
-   * - step
-     - step
-     - ff, 0 C, 1.98 V, res and cap low
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
-   * - step
-     - step
-     - ss, 0 C, 1.62 V, res and cap low
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
-   * - step
-     - step
-     - ff, 70 C, 1.98 V, res and cap high
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
-   * - step
      - idd
      - ss, 70 C, 1.62 V, res and cap high
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+     - 253.77 uA
+     - met
    * - step
      - idd
      - ff, 70 C, 1.62 V, res and cap low
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+     - 254.98 uA
+     - met
    * - step
      - idd
      - ff, 0 C, 1.98 V, res and cap low
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+     - 267.58 uA
+     - met
    * - step
      - idd
      - ss, 0 C, 1.62 V, res and cap low
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+     - 251.42 uA
+     - met
    * - step
      - idd
      - ff, 70 C, 1.98 V, res and cap high
-     - no figure
-     - failed to run (build/crossings/step_ss_hot_low_ff_hot_low_ff_cold_high_ss_cold_rc_low_ff_hot_rc_high/sim.log)
+     - 270.84 uA
+     - met

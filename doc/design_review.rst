@@ -215,7 +215,8 @@ to 21). The table keeps each failing case with its fix and the test or run that 
        ``tests/test_reset_check.py``. With the capacitors, the crossing's step, the search at
        ff_hot and 2.0 pF and the search's mismatch samples at tt held every register under both
        methods (``doc/failures/clkgen-register-flip.md``). Rows step, calib and agreement at
-       every corner in CI.
+       every corner in CI, and ``make crossings`` on commit 40b8967, where every figure was
+       met at all five crossings.
    * - 18
      - The quantizer's input was reset while it was still deciding. At ss_cold the strobe
        rises 4.4 ns after the rising edge, P1 closed SUM's reset switches at 8.9 to 9.2 ns and

@@ -86,6 +86,11 @@ is open in `signoff/pending`.
 Two stretch rows are missed: noise_25af at every corner, and step_2mhz at ss_cold (+1.67%).
 vcm_noise at ff_hot (9.73 aF) is close to its limit of 10 aF.
 
+`make crossings` on the same clone met every one of its 70 figures at the five crossings,
+among them the 9.04 pF conversion at ff, 70 C, 1.98 V with res and cap high that had lost a
+register before, and the 2 MHz step at ff, 0 C, 1.98 V (-0.25%, against +1.35% before). The
+closest to its limit is ota2_gain at ss, 70 C, 1.62 V, 41.5 dB against 40.
+
 `doc/datasheet.rst` gives the electrical characteristics from the same run, with its plots.
 `signoff/pending` lists the open items. `doc/crossings.rst` has each block's figures at the
 crossings of the ranges and `doc/powerup.rst` the power-up run, both written by `make crossings`
@@ -108,8 +113,8 @@ and were not taken again.
 | `make logic` | ilocap_cal's testbench around the model, and its reset test, in Icarus | 2 s |
 | `make flow` | ilocap_cal through the stock OpenROAD flow, timed at slow and fast | 4 min, 3 CPU-min |
 | `make model-sweeps` | the model's block runs at tt, then its long sweeps, into `doc/model_sweeps.rst` | 5 min, 3 CPU-min |
-| `make powerup` | the search after a power-up ramp against a settled one at every corner, into `doc/powerup.rst` | POWERUPTIME |
-| `make crossings` | each block's shortest bench at the five crossings, into `doc/crossings.rst` | CROSSTIME |
+| `make powerup` | the search after a power-up ramp against a settled one at every corner, into `doc/powerup.rst` | 8 min, 33 CPU-min |
+| `make crossings` | each block's shortest bench at the five crossings, into `doc/crossings.rst` | 32 min, 151 CPU-min |
 | `make test` | the check that CI runs: the tests, then `signoff run` on each `signoff/*.toml` | 38 min, 202 CPU-min |
 | `make datasheet RUN='...'` | the datasheet's table and plots from the last `make test`, which it needs | 3 s |
 
