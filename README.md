@@ -25,7 +25,7 @@ cancels the baseline.
 The figures below come from `make test`, run by `.ci/run` on a clean clone of commit 40b8967
 with an empty HOME, at the corner of each column. In those runs int1, capdac, int2 and bias are
 their extracted layouts (capacitance only) and quant, clkgen and driver their schematics, with
-junction areas and estimated wire loads. All six configurations ended with SIGNOFF PASS.
+junction areas and estimated wire loads. All five configurations ended with SIGNOFF PASS.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
