@@ -228,9 +228,9 @@ to 21). The table keeps each failing case with its fix and the test or run that 
        and int2 resets SUM and both plates on them. The quant bench's clkgen carries the top's
        switch gates and wire on every phase.
      - Rows quant_resolve, quant_late_moves and quant_wrong_bits at every corner. The trip
-       point hardly moved (+15.1, +16.9 and +8.2 mV in CI's run of 40b8967), because the reset was not what set it: the input pair's
-       channel charge kicks SUM, which floats during the decision, while VCM recovers through
-       its source (row 21).
+       point hardly moved (+15.1, +16.9 and +8.2 mV in CI's run of 40b8967), because the
+       reset was not what set it: the input pair's channel charge kicks SUM, which floats
+       during the decision, while VCM recovers through its source (row 21).
    * - 19
      - Nothing held OTA2's gain over the swing that Y2 visits. At ss_cold OTA2 read 64.4 dB at
        VCM, 58.0 dB at +0.30 V and 33.6 dB at -0.45 V, and a conversion at x = 0.45 took Y2
