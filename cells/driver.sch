@@ -269,3 +269,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1900 0 0 {name=CL2 model=cap_mim_m3_1 W=2.
 N 300 1870 300 1840 {}
 C {lab_pin.sym} 300 1840 3 0 {name=l132 sig_type=std_logic lab=db}
 N 300 1930 300 1980 {}
+T {min size: the latch drives only its inverter and the AOI} 140 1500 0 0 0.18 0.18 {}
