@@ -3,7 +3,7 @@
 * supply
 Vdd vdd 0 {vdd}
 
-* The bias cell is not drawn, so its schematic comes from the build. IBIAS is sunk by the
+* bias has its own configuration, so this deck takes its schematic from the build. IBIAS is sunk by the
 * bench with a finite output resistance, as in the whole circuit.
 .include $ROOT/build/xschem/bias.spice
 Ibias ib 0 {ibias}
