@@ -3,8 +3,8 @@
 * supply
 Vdd vdd 0 {vdd}
 
-* bias has its own configuration, so this deck takes its schematic from the build. IBIAS is sunk by the
-* bench with a finite output resistance, as in the whole circuit.
+* bias has its own configuration, so this deck takes its schematic from the build. IBIAS is
+* sunk by the bench with a finite output resistance, as in the whole circuit.
 .include $ROOT/build/xschem/bias.spice
 Ibias ib 0 {ibias}
 Ribias ib 0 10meg
