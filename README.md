@@ -286,8 +286,11 @@ empty HOME, on this 8-core machine, `time .ci/run` gave 38 minutes of wall time 
 CPU-minutes of user time, with SIGNOFF PASS on every configuration. A quantizer bench of two to
 three processes outside CI shared the machine for its first ten minutes. signoff runs every
 corner and sample of a bench side by side on every core, and each bench runs its own
-simulations one after another, so no more than eight run at once. The figures per run are
-ngspice's own analysis time (the model bench's own count for the model) from that CI run.
+simulations one after another, so no more than eight run at once. A second clean-clone run, of
+commit c61617e (the same circuits and benches, with only documents changed), took 34 minutes
+and 217 CPU-minutes on the idle machine, with SIGNOFF PASS on every configuration. The figures
+per run are ngspice's own analysis time (the model bench's own count for the model) from the
+run of 40b8967.
 
 | Run | CPU per run | Runs in CI | CPU in CI |
 |---|---|---|---|
