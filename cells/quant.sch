@@ -28,14 +28,15 @@ C {sky130_fd_pr/pfet_01v8.sym} -100 -220 0 1 {name=M6 L=0.15 W=1 nf=1 mult=1 mod
 N -120 -220 -135 -220 {}
 C {lab_pin.sym} -135 -220 0 0 {name=l6 sig_type=std_logic lab=VDD}
 T {regeneration} -250 -212 0 1 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -120 0 1 {name=M4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -120 0 1 {name=M4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N -120 -120 -135 -120 {}
 C {lab_pin.sym} -135 -120 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {regeneration} -250 -112 0 1 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 0 0 0 {name=M2 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {0.3 um2: 0.6 mV sigma at the input} -250 -112 0 1 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 0 0 0 {name=M2 L=0.3 W=1.68 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N -120 0 -105 0 {}
 C {lab_pin.sym} -105 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {small pair: 1 fC kick, lvt for the 0.81 V input} -340 8 0 0 0.18 0.18 {}
+T {0.5 um2: 1.4 mV sigma at the input} -340 8 0 0 0.18 0.18 {}
+T {through the preamp's gain of 9} -340 23 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} -380 -80 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N -360 -80 -345 -80 {}
 C {lab_pin.sym} -345 -80 0 1 {name=l9 sig_type=std_logic lab=VDD}
@@ -47,10 +48,10 @@ T {as M8} 280 -212 0 1 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -220 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 120 -220 135 -220 {}
 C {lab_pin.sym} 135 -220 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -120 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -120 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 120 -120 135 -120 {}
 C {lab_pin.sym} 135 -120 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 0 0 1 {name=M3 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 0 0 1 {name=M3 L=0.3 W=1.68 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 120 0 105 0 {}
 C {lab_pin.sym} 105 0 0 0 {name=l13 sig_type=std_logic lab=VSS}
 T {as M2} 180 8 0 1 0.18 0.18 {}
@@ -58,7 +59,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 380 -80 0 1 {name=M11 L=0.15 W=0.42 nf=1 mult=1 m
 N 360 -80 345 -80 {}
 C {lab_pin.sym} 345 -80 0 0 {name=l14 sig_type=std_logic lab=VDD}
 T {as M10} 420 -72 0 1 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} -20 120 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 120 0 0 {name=M1 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 0 120 15 120 {}
 C {lab_pin.sym} 15 120 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {tail, fast start} 25 128 0 0 0.18 0.18 {}
@@ -107,9 +108,9 @@ C {lab_pin.sym} 320 -220 0 1 {name=l20 sig_type=std_logic lab=STRB}
 N 400 -80 420 -80 {}
 C {lab_pin.sym} 420 -80 0 1 {name=l21 sig_type=std_logic lab=STRB}
 N -160 0 -200 0 {}
-C {lab_pin.sym} -200 0 0 0 {name=l22 sig_type=std_logic lab=INP}
+C {lab_pin.sym} -200 0 0 0 {name=l22 sig_type=std_logic lab=ampp}
 N 160 0 200 0 {}
-C {lab_pin.sym} 200 0 0 1 {name=l23 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 200 0 0 1 {name=l23 sig_type=std_logic lab=ampn}
 N -40 120 -80 120 {}
 C {lab_pin.sym} -80 120 0 0 {name=l24 sig_type=std_logic lab=STRB}
 T {full-low detector and set gate} 460 -410 0 0 0.3 0.3 {}
@@ -124,7 +125,7 @@ N 540 -300 540 -270 {}
 N 540 170 540 200 {}
 N 540 -210 540 110 {}
 N 500 -240 500 140 {}
-T {the latch's 0.78 V balance point at ss_cold} 565 -212 0 0 0.18 0.18 {}
+T {the latch's 0.73 V balance point at ss_cold} 565 -212 0 0 0.18 0.18 {}
 N 500 -50 460 -50 {}
 C {lab_pin.sym} 460 -50 0 0 {name=l27 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/pfet_01v8.sym} 740 -240 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -199,7 +200,7 @@ N 540 400 540 430 {}
 N 540 870 540 900 {}
 N 540 490 540 810 {}
 N 500 460 500 840 {}
-T {the latch's 0.78 V balance point at ss_cold} 565 488 0 0 0.18 0.18 {}
+T {the latch's 0.73 V balance point at ss_cold} 565 488 0 0 0.18 0.18 {}
 N 500 650 460 650 {}
 C {lab_pin.sym} 460 650 0 0 {name=l42 sig_type=std_logic lab=outn}
 C {sky130_fd_pr/pfet_01v8.sym} 740 460 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -385,7 +386,51 @@ C {lab_pin.sym} 1820 -50 0 0 {name=l83 sig_type=std_logic lab=q}
 N 1900 -50 2020 -50 {}
 N 2060 -50 2260 -50 {}
 N 2260 -50 2260 -150 {}
-C {capa.sym} 2140 100 0 0 {name=C1 m=1 value=20f}
-N 2140 70 2140 -50 {}
-N 2140 130 2140 200 {}
-T {wire estimate} 2165 110 0 0 0.18 0.18 {}
+T {static preamp} -1480 -420 0 0 0.35 0.35 {}
+T {A biased pair keeps its gate charge, so the strobe kicks} -1480 -385 0 0 0.18 0.18 {}
+T {nothing onto SUM, which floats during the decision.} -1480 -370 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1300 0 0 0 {name=M48 L=0.5 W=16.8 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N -1320 0 -1360 0 {}
+C {lab_pin.sym} -1360 0 0 0 {name=l84 sig_type=std_logic lab=INP}
+N -1280 -30 -1280 -60 {}
+C {lab_pin.sym} -1280 -60 0 0 {name=l85 sig_type=std_logic lab=ampn}
+N -1280 30 -1280 60 {}
+C {lab_pin.sym} -1280 60 0 0 {name=l86 sig_type=std_logic lab=amptail}
+N -1280 0 -1265 0 {}
+C {lab_pin.sym} -1265 0 0 1 {name=l87 sig_type=std_logic lab=VSS}
+T {8.4 um2: 3.0 mV sigma at the input,} -1590 40 0 0 0.18 0.18 {}
+T {wide for weak inversion and gain} -1590 55 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 0 0 1 {name=M49 L=0.5 W=16.8 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+N -980 0 -940 0 {}
+C {lab_pin.sym} -940 0 0 1 {name=l88 sig_type=std_logic lab=INN}
+N -1020 -30 -1020 -60 {}
+C {lab_pin.sym} -1020 -60 0 1 {name=l89 sig_type=std_logic lab=ampp}
+N -1020 30 -1020 60 {}
+C {lab_pin.sym} -1020 60 0 1 {name=l90 sig_type=std_logic lab=amptail}
+N -1020 0 -1035 0 {}
+C {lab_pin.sym} -1035 0 0 0 {name=l91 sig_type=std_logic lab=VSS}
+T {as M48} -960 40 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} -1280 -160 0 0 {name=R1 W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
+N -1280 -190 -1280 -220 {}
+C {lab_pin.sym} -1280 -220 0 0 {name=l92 sig_type=std_logic lab=VDD}
+N -1280 -130 -1280 -100 {}
+C {lab_pin.sym} -1280 -100 0 0 {name=l93 sig_type=std_logic lab=ampn}
+N -1300 -160 -1320 -160 {}
+C {lab_pin.sym} -1320 -160 0 0 {name=l94 sig_type=std_logic lab=VSS}
+T {0.44 V drop at tt: gain 9} -1255 -170 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} -1020 -160 0 0 {name=R2 W=0.35 L=140 model=res_high_po spiceprefix=X mult=1}
+N -1020 -190 -1020 -220 {}
+C {lab_pin.sym} -1020 -220 0 1 {name=l95 sig_type=std_logic lab=VDD}
+N -1020 -130 -1020 -100 {}
+C {lab_pin.sym} -1020 -100 0 1 {name=l96 sig_type=std_logic lab=ampp}
+N -1040 -160 -1060 -160 {}
+C {lab_pin.sym} -1060 -160 0 0 {name=l97 sig_type=std_logic lab=VSS}
+T {as R1} -995 -170 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} -1150 140 0 0 {name=R3 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+N -1150 110 -1150 90 {}
+C {lab_pin.sym} -1150 90 0 0 {name=l98 sig_type=std_logic lab=amptail}
+N -1150 170 -1150 190 {}
+C {lab_pin.sym} -1150 190 0 0 {name=l99 sig_type=std_logic lab=VSS}
+N -1170 140 -1190 140 {}
+C {lab_pin.sym} -1190 140 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {6 uA at tt, from VCM less the pair's Vgs} -1125 130 0 0 0.18 0.18 {}

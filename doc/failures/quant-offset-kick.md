@@ -1,0 +1,32 @@
+# quant: a larger input pair only moved the trip point further
+
+Four mismatch samples of the earlier cell put the trip point between -10.7 and +31.9 mV, about
+15 to 18 mV sigma, which is what Pelgrom's law gives for the StrongARM pair (nfet_01v8_lvt
+W 0.42 L 0.3, 15.4 mV per device from the kit's 5.456 mV um). The plan was to make the pair
+about twenty times larger. That does not work, because SUM floats during the decision. Once
+phase 2 ends both plates of int2's sum are open, so SUM sees only about 40 fF to ground. When
+the tail turns on, the pair's channel forms and draws its charge from the gates, and SUM keeps
+the step while VCM recovers through its source. The trip point is therefore set by the kick,
+and the kick grows with the gate area.
+
+With the SUM reset already moved after the strobe (P1S), the quant bench still read 15.07 mV at
+tt without mismatch. An exploration deck under `build/` with the same circuit read 15.0 mV for
+the old pair and 39.2 mV for one four times wider (W 1.68), so the pair size needed for 5 mV
+sigma would have put the trip point far outside the bench's 40 mV bracket.
+
+The cell now has a static preamp in front of the StrongARM latch. It is an nfet_01v8_lvt pair
+(W 16.8 L 0.5 each, eight units) with 140 um high-resistance poly loads and a 60 um poly tail,
+and it draws about 6 uA at tt. Its bias does not change at the strobe, so its gates take no
+charge from SUM. The StrongARM's kick now lands on the preamp outputs, which have equal
+impedance on both sides. The StrongARM pair (W 1.68 L 0.3) and the cross-coupled nfets (W 2)
+sit behind a preamp gain of 9. The trip point contributions at tt, from gate offsets of each
+device in turn, are listed below.
+
+| Device | Area | Sigma of one device | Sigma at the input, pair |
+|---|---|---|---|
+| preamp pair M48, M49 | 8.4 um2 | 1.88 mV | 3.0 mV |
+| StrongARM pair M2, M3 | 0.50 um2 | 7.7 mV | 1.4 mV |
+| cross-coupled nfets M4, M5 | 0.30 um2 | 6.1 mV | 0.6 mV |
+| cross-coupled pfets M6, M7 | 0.15 um2 | 15.1 mV | 0.1 mV |
+
+Together they give 3.4 mV sigma. The quant bench now reads 0.14 mV at tt without mismatch.
