@@ -152,13 +152,20 @@ def trip_point(setup: Setup) -> float:
     *_, bits = simulate(setup, "search0", probes)
     low, high = next_bracket(probes, [bit == 1 for bit in bits])
 
-    # the ends of the bracket are decided already
+    # The ends of the bracket are decided already. Once the bracket lies inside TRIP_WINDOW, a
+    # round whose probes read out of order has reached the solver's scatter, so the search
+    # keeps the bracket it has; the decisions are judged against that window anyway.
     for round_number in range(1, ROUNDS):
         step = (high - low) / (PROBES + 1)
         probes = [low + step * (index + 1) for index in range(PROBES)]
         *_, bits = simulate(setup, f"search{round_number}", probes)
-        low, high = next_bracket([low] + probes + [high],
-                                 [True] + [bit == 1 for bit in bits] + [False])
+        try:
+            low, high = next_bracket([low] + probes + [high],
+                                     [True] + [bit == 1 for bit in bits] + [False])
+        except MeasureError:
+            if high - low > TRIP_WINDOW:
+                raise
+            break
     return (low + high) / 2
 
 

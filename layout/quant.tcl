@@ -90,7 +90,8 @@ set preamp_rows {
     {DA M49 M48 M48 M49 M49 M48 M48 M49 DA}
 }
 
-# Load resistors and tail as bars of one generated block, in series runs
+# Load resistors and tail as runs of bars in one generated block, west to east
+#   name  bars  first end  last end
 set bar_length 10
 set resistors {
     R2  {14  VDD      ampp}
@@ -298,7 +299,7 @@ set preamp_tracks {ampn 0 INP 1 amptail 2 INN 3 ampp 4}
 
 # --- placement in y ------------------------------------------------------------------------
 
-# Height of a row from its centre line to its outermost gate pad, and the ring around it
+# Reach of a row from its centre line to its outermost gate pad
 proc row_reach {placed} {
     global units
     set reach 0

@@ -29,4 +29,8 @@ device in turn, are listed below.
 | cross-coupled nfets M4, M5 | 0.30 um2 | 6.1 mV | 0.6 mV |
 | cross-coupled pfets M6, M7 | 0.15 um2 | 15.1 mV | 0.1 mV |
 
-Together they give 3.4 mV sigma. The quant bench now reads 0.14 mV at tt without mismatch.
+Together they give 3.4 mV sigma. Without mismatch the quant bench now reads the trip point at
++0.14 mV at tt, +1.36 mV at ss_cold and -1.23 mV at ff_hot, with decisions complete within 5.0,
+8.9 and 3.9 ns. Its four mismatch samples at tt read +4.54, +2.65, -4.54 and +2.64 mV (4.0 mV
+sigma), with no wrong bit or late move and every decision complete within 4.4 ns. Seeds 2 and 4
+drew the same mismatch, so these are three distinct draws.
