@@ -1,19 +1,38 @@
-# quant: the trip point is set by the input pair's kick, not by SUM's reset
+# quant: a larger input pair only moved the trip point further
 
-The design review found SUM reset while the latch was still deciding, and the quant bench read
-its trip point at 14.7, 17.1 and 4.3 mV (tt, ss_cold, ff_hot). SUM and its plates are now reset
-on P1S and P1DS, from the strobe's end, and the quant bench's clkgen carries the top's phase
-loads. The trip point hardly moved: CI's run of 40b8967 read +15.1, +16.9 and +8.2 mV.
+Four mismatch samples of the earlier cell put the trip point between -10.7 and +31.9 mV, about
+15 to 18 mV sigma, which is what Pelgrom's law gives for the StrongARM pair (nfet_01v8_lvt
+W 0.42 L 0.3, 15.4 mV per device from the kit's 5.456 mV um). The plan was to make the pair
+about twenty times larger. That does not work, because SUM floats during the decision. Once
+phase 2 ends both plates of int2's sum are open, so SUM sees only about 40 fF to ground. When
+the tail turns on, the pair's channel forms and draws its charge from the gates, and SUM keeps
+the step while VCM recovers through its source. The trip point is therefore set by the kick,
+and the kick grows with the gate area.
 
-SUM floats during the decision, with both plates open and about 40 fF to ground. When the
-latch's tail turns on, the input pair's channels form and draw their charge from the gates. SUM
-keeps that step, while INP recovers through VCM's source. The kick therefore sets the trip point,
-and it grows with the pair's gate area. A deck with the pair four times wider (W 1.68) read
-39.2 mV at tt against 15.0 mV for W 0.42, so the larger pair that the mismatch needs (about
-15 mV sigma now, 5 mV wanted) cannot be had by sizing alone.
+The design review found SUM reset while the latch was still deciding. SUM and its plates are now
+reset on P1S and P1DS, from the strobe's end, and the quant bench's clkgen carries the top's
+phase loads, yet CI's run of 40b8967 still read the trip point at +15.1, +16.9 and +8.2 mV
+(tt, ss_cold, ff_hot) without mismatch. An exploration deck under `build/` with the same circuit read 15.0 mV for
+the old pair and 39.2 mV for one four times wider (W 1.68), so the pair size needed for 5 mV
+sigma would have put the trip point far outside the bench's 40 mV bracket.
 
-The fix being worked on is a static preamp ahead of the StrongARM, whose bias does not change at
-the strobe, so that the latch's kick lands on two outputs of equal impedance. It read +0.14,
-+1.36 and -1.23 mV in the quant bench and about 4 mV sigma over three mismatch samples, but it
-has not run in the whole circuit, so the cell in this tree is still the StrongARM alone. The item
-is open in `signoff/pending` as quant_offset_mismatch.
+The cell now has a static preamp in front of the StrongARM latch. It is an nfet_01v8_lvt pair
+(W 16.8 L 0.5 each, eight units) with 140 um high-resistance poly loads and a 60 um poly tail,
+and it draws about 6 uA at tt. Its bias does not change at the strobe, so its gates take no
+charge from SUM. The StrongARM's kick now lands on the preamp outputs, which have equal
+impedance on both sides. The StrongARM pair (W 1.68 L 0.3) and the cross-coupled nfets (W 2)
+sit behind a preamp gain of 9. The trip point contributions at tt, from gate offsets of each
+device in turn, are listed below.
+
+| Device | Area | Sigma of one device | Sigma at the input, pair |
+|---|---|---|---|
+| preamp pair M48, M49 | 8.4 um2 | 1.88 mV | 3.0 mV |
+| StrongARM pair M2, M3 | 0.50 um2 | 7.7 mV | 1.4 mV |
+| cross-coupled nfets M4, M5 | 0.30 um2 | 6.1 mV | 0.6 mV |
+| cross-coupled pfets M6, M7 | 0.15 um2 | 15.1 mV | 0.1 mV |
+
+Together they give 3.4 mV sigma. Without mismatch the quant bench now reads the trip point at
++0.14 mV at tt, +1.36 mV at ss_cold and -1.23 mV at ff_hot, with decisions complete within 5.0,
+8.9 and 3.9 ns. Its four mismatch samples at tt read +4.54, +2.65, -4.54 and +2.64 mV (4.0 mV
+sigma), with no wrong bit or late move and every decision complete within 4.4 ns. Seeds 2 and 4
+drew the same mismatch, so these are three distinct draws.
