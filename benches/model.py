@@ -66,6 +66,12 @@ def search_residual(params_path: Path, params: Parameters, workdir: Path) -> Non
     print(f"resid_ff = {abs(worst) * 1e15:.4f}")
 
 
+def print_trip(params: Parameters) -> None:
+    """The quantizer's trip point as the model takes it, referred to int2's weighted sum of Y1
+    and Y2 (rows quant_trip_3sigma and, through Y2's span, ota2_gain)."""
+    print(f"latch_trip_mv = {params['latch_trip_v'] * 1e3:.3f}")
+
+
 def main() -> None:
     started = time.monotonic()
     setup = Setup.from_environment()
@@ -81,6 +87,7 @@ def main() -> None:
               "runs, where their rows are judged")
         params = extract(setup, noise=False)
         params.write(params_path)
+        print_trip(params)
         search_residual(params_path, params, workdir)
         print(f"cpu_s = {cpu_seconds():.1f}")
         print(f"wall_s = {time.monotonic() - started:.1f}")
@@ -88,6 +95,7 @@ def main() -> None:
 
     params = extract(setup)
     params.write(params_path)
+    print_trip(params)
     factor = coi_factor(CYCLES)
 
     # OTA1's output current with SNS 0.3 V either side of VCMF; the smaller one sets the slew

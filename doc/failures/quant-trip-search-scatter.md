@@ -12,5 +12,7 @@ the cell's history.
 
 The search now stops at a round whose probes read out of order once its bracket is inside the
 50 uV window that the decisions are judged against, and keeps that bracket. A round that reads
-out of order with a wider bracket still fails the run. The seeds 2 and 4 drew the same mismatch
-(their runs were identical in every round), so four samples hold three distinct draws.
+out of order with a wider bracket still fails the run. In the earlier runs the seeds 2 and 4 gave
+identical searches in every round; with the cell as merged, the four samples at tt read four
+different trip points (+4.29, -8.21, +1.56 and +2.19 mV in `signoff sim signoff/ilocap.toml quant
+--corner tt --samples 4`), and that cause was not traced.
