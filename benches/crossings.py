@@ -31,7 +31,9 @@ def folder(bench: str, corners: list[str]) -> Path:
 def run(bench: str, corners: list[str]) -> None:
     """One bench at the given crossings, into its own folder."""
     out = folder(bench, corners)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--out", str(out)]
+    # nominal devices only: the mismatch rows run their samples at typical in CI
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
+               "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     out.mkdir(parents=True, exist_ok=True)
     (out / "sim.log").write_text(result.stdout + result.stderr)

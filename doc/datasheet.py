@@ -513,8 +513,15 @@ def build_lines(run: Run) -> list[Line]:
                "loop1_phase1", ["ota1_pm_phase1"]),
         judged("OTA2 phase margin", "both loop states, worse of CX 2 and 9 pF", "deg",
                "loop2", ["ota2_pm"]),
+        judged("OTA2 DC gain", "integrating-phase loop, lowest over Y2 at ±0.22 VDD", "dB",
+               "loop2", ["ota2_gain"]),
         judged("Quantizer resolution time", "rising CLK edge to a complete decision, "
-               "inputs from 1 mV down to 0", "ns", "quant", ["quant_resolve"]),
+               "inputs from 1 mV down to 0, and 4 mismatch samples at tt", "ns", "quant",
+               ["quant_resolve", "quant_resolve_mismatch"]),
+        judged("Quantizer trip point", "no mismatch, at the input of the bench's summing plates",
+               "mV", "quant", ["quant_trip"], decimals=2, signed=True),
+        logged("Quantizer trip point, mismatch", "10 samples at tt, referred to int2's weighted "
+               "sum (model parameter)", "mV", "model", "latch_trip_mv", decimals=2, signed=True),
         logged("CapDAC LSB", "one unit, AC run", "fF", "capdac", "lsb_ff", decimals=2),
         judged("CapDAC code steps", "largest over smallest step", "", "capdac",
                ["capdac_steps"], decimals=5),

@@ -14,9 +14,9 @@ result carries no supply term.
 
     sensor               +------------------ int1 -------------------+
     EXC o--1k--||--+-----| SNS (virtual ground)       Cint 4 pF      |     int2          quant
-     (bench)   CX  |     | Cref 160 fF <-- REF        OTA1           |-Y1-> OTA2 -Y2-> SUM -> StrongARM -> SR -> BS
-                  2p =   | VCM -> RC filter -> VCMF                  |                              |
-                   |     +-------------------------------------------+                              D
+     (bench)   CX  |     | Cref 160 fF <-- REF        OTA1           |-Y1-> OTA2 -Y2-> SUM -> preamp -> StrongARM -> SR -> BS
+                  2p =   | VCM -> RC filter -> VCMF                  |                                        |
+                   |     +-------------------------------------------+                                        D
                 capdac: 1.48 pF fixed + 8 bits of 37 fF units,          clkgen: phases, strobe, reset
                 top plates on SNS, bottom plates from ZD and CODE       driver: EXC, ZD, REF (steered by D)
                 bias: mirror of IBIAS                                   ilocap_cal (logic): CODE, INT_RST, DONE, RANGE
@@ -122,9 +122,10 @@ Each clock cycle has two phases. In phase 1 (CLK high) OTA1 is in unity gain, so
 VCMF, and Cint holds its charge. In phase 2 (CLK low) Cint closes the loop around OTA1, EXC
 rises, ZD falls and REF moves by one rail. The charge VDD (CX - CZ -/+ Cref) then lands on Cint.
 SNS sits at the same potential in both phases, so OTA1's offset and the 22 pF on SNS leave no
-charge behind. At the rising CLK edge int2 samples Y1 and the StrongARM latch decides on the
-weighted sum of Y1 and Y2. A one on BS means that CX - CZ is above the feedback level, and REF
-falls in the next phase 2. The density of ones is (1 + x) / 2, where x = (CX - CZ) / Cref.
+charge behind. At the rising CLK edge int2 samples Y1 and the quantizer, a static preamp ahead
+of a StrongARM latch, decides on the weighted sum of Y1 and Y2. A one on BS means that CX - CZ
+is above the feedback level, and REF falls in the next phase 2. The density of ones is
+(1 + x) / 2, where x = (CX - CZ) / Cref.
 
 A conversion starts with RST high for at least one cycle, released after a falling CLK edge.
 RST is registered at the rising edge. While it is high both integrators are reset, the bit
@@ -443,6 +444,9 @@ The plots are written by ``doc/datasheet.py`` from the same run as the table.
 
 .. image:: bias_layout.png
    :alt: layout of bias
+
+.. image:: quant_layout.png
+   :alt: layout of quant
 
 Power-up
 --------

@@ -12,9 +12,9 @@ cancels the baseline.
 ```
  sensor               +------------------ int1 -------------------+
  EXC o--1k--||--+-----| SNS (virtual ground)       Cint 4 pF      |     int2          quant
-  (bench)   CX  |     | Cref 160 fF <-- REF        OTA1           |-Y1-> OTA2 -Y2-> SUM -> StrongARM -> SR -> BS
-               2p =   | VCM -> RC filter -> VCMF                  |                              |
-                |     +-------------------------------------------+                              D
+  (bench)   CX  |     | Cref 160 fF <-- REF        OTA1           |-Y1-> OTA2 -Y2-> SUM -> preamp -> StrongARM -> SR -> BS
+               2p =   | VCM -> RC filter -> VCMF                  |                                        |
+                |     +-------------------------------------------+                                        D
              capdac: 1.48 pF fixed + 8 bits of 37 fF units,          clkgen: P1, P2, delayed copies, DRV, STRB, CLR, RSTI
              top plates on SNS, bottom plates from ZD and CODE       driver: EXC, ZD, REF (steered by D)
              bias: mirror of IBIAS                                   ilocap_cal (logic): CODE, INT_RST, DONE, RANGE
@@ -248,6 +248,25 @@ poly bars. `signoff/bias.toml` holds every mirrored current on the extracted cel
 copies of the devices that take it in OTA1, to 5% of the schematic at tt. The cell is 66.65 by
 32.16 um (2,144 um2).
 
+## Layout of quant
+
+![quant layout](doc/quant_layout.png)
+
+quant (the static preamp, the StrongARM latch, its full-low detectors, the SR latch and the BS
+buffer) is drawn by `layout/quant.tcl`. The latch is two rows, NMOS below and PMOS above, each
+in its own guard ring. Every unit of the left half has its partner mirrored about one vertical
+axis, net and wire alike: a net and its partner share one track, the tail is split into two
+units on either side of the axis, and outp and outn change tracks in mirror image with 0.9 um
+of overlap. The SR latch, clear and buffer follow at the east end. The preamp pair sits below
+the latch as two rows of eight units in common centroid (ABBAABBA over BAABBAAB) with a dummy at
+each end, in its own ring, and its load and tail resistors are one block of poly bars below
+that. The first wiring gave the extracted latch 1.2 mV of offset, which the mirrored tail and
+track order removed (`doc/failures/quant-layout-symmetry.md`).
+
+`signoff/quant.toml` checks the cell on its own, with the latch's resolve time on the extracted
+netlist for 1 mV and 100 uV either way at the three corners. The cell is 73.38 by 55.21 um
+(signoff's area figure: 4,047 um2).
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -267,7 +286,7 @@ copies of the devices that take it in OTA1, to 5% of the schematic at tt. The ce
 | Path | Contents |
 |---|---|
 | `cells/` | xschem schematics of the seven cells |
-| `layout/` | Magic Tcl scripts that draw int1, capdac, int2 and bias, their shared procedures, and the script of their pictures |
+| `layout/` | Magic Tcl scripts that draw int1, capdac, int2, bias and quant, their shared procedures, and the script of their pictures |
 | `spice/ilocap.spice` | top level |
 | `rtl/ilocap_cal.sv` | start-up search |
 | `model/` | real-number SystemVerilog model of the modulator, and its Icarus drivers |
