@@ -8,7 +8,7 @@ import re
 import sys
 import textwrap
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from functools import cached_property
 from pathlib import Path
 
@@ -45,6 +45,8 @@ class Point:
     corner: str
     at: tuple[tuple[str, float], ...] = ()
     sample: int | None = None
+    # a row's statistic over its samples, e.g. "3sigma of 10 samples", in place of one sample
+    statistic: str | None = None
 
     def label(self) -> str:
         text = self.corner
@@ -52,6 +54,8 @@ class Point:
             text += " " + " ".join(f"{key}={value:g}" for key, value in self.at)
         if self.sample is not None:
             text += f" sample {self.sample}"
+        if self.statistic is not None:
+            text += f", {self.statistic}"
         return text
 
     def short(self) -> str:
@@ -65,8 +69,17 @@ class Entry:
     value: float
 
 
+STATISTIC = re.compile(r"(mean|sigma|sigma/mean|3sigma) of (\d+) samples")
+
+
 def parse_where(text: str, corners: list[str], origin: str) -> Point:
-    """Read signoff's where text, e.g. 'tt cx=2e-12 sample 1'."""
+    """Read signoff's where text, e.g. 'tt cx=2e-12 sample 1', or for a row judged on a
+    statistic of its samples, 'tt, 3sigma of 10 samples'."""
+    head, comma, tail = text.partition(",")
+    if comma:
+        if not STATISTIC.fullmatch(tail.strip()):
+            raise DatasheetError(f"{origin}: cannot read {tail.strip()!r} in {text!r}")
+        return replace(parse_where(head, corners, origin), statistic=tail.strip())
     tokens = text.split()
     if not tokens or tokens[0] not in corners:
         raise DatasheetError(f"{origin}: {text!r} does not start with a corner")
@@ -516,12 +529,13 @@ def build_lines(run: Run) -> list[Line]:
         judged("OTA2 DC gain", "integrating-phase loop, lowest over Y2 at ±0.22 VDD", "dB",
                "loop2", ["ota2_gain"]),
         judged("Quantizer resolution time", "rising CLK edge to a complete decision, "
-               "inputs from 1 mV down to 0, and 4 mismatch samples at tt", "ns", "quant",
+               "inputs from 1 mV down to 0", "ns", "quant",
                ["quant_resolve", "quant_resolve_mismatch"]),
         judged("Quantizer trip point", "no mismatch, at the input of the bench's summing plates",
                "mV", "quant", ["quant_trip"], decimals=2, signed=True),
-        logged("Quantizer trip point, mismatch", "10 samples at tt, referred to int2's weighted "
-               "sum (model parameter)", "mV", "model", "latch_trip_mv", decimals=2, signed=True),
+        logged("Quantizer trip point, model", "referred to int2's weighted sum; row "
+               "quant_trip_3sigma holds the samples' mean ± 3 sigma within ±15 mV", "mV",
+               "model", "latch_trip_mv", decimals=2, signed=True),
         logged("CapDAC LSB", "one unit, AC run", "fF", "capdac", "lsb_ff", decimals=2),
         judged("CapDAC code steps", "largest over smallest step", "", "capdac",
                ["capdac_steps"], decimals=5),

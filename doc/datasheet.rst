@@ -142,9 +142,9 @@ in units of Cref, so CX - CZ = x Cref. The weights are those of a cascade of two
 the MIM capacitor's corner, so the table below gives its range over the corners. A reading is
 untrimmed, and an application that needs absolute capacitance takes Cref from a calibration.
 
-For example, in the run of the table at tt, the search put a 9.00 pF baseline on code 203.
-With that code a 100-cycle conversion of 9.00 pF read x = +0.0776 and one of 9.04 pF read
-x = +0.3156. With Cref = 167.9 fF these are 13.03 and 53.00 fF, a step of 39.97 fF.
+For example, in the run of the table at tt, the search put a 9.00 pF baseline on code 189.
+With that code a 100-cycle conversion of 9.00 pF read x = -0.0709 and one of 9.04 pF read
+x = +0.1675. With Cref = 167.9 fF these are -11.90 and +28.13 fF, a step of 40.03 fF.
 
 Timing
 ------
@@ -195,7 +195,7 @@ Electrical characteristics
 
 .. characteristics start
 
-The figures below come from ``.ci/run`` on a clean clone of commit 40b8967. Typical is the
+The figures below come from ``.ci/run`` on a clean clone of commit 80be9d7. Typical is the
 tt corner, and minimum and maximum are taken over every corner and mismatch sample that
 gave a figure. Limits are the specification's, and the project's own where the
 specification sets none. A stretch limit gates nothing. The energy per conversion is
@@ -220,31 +220,31 @@ computed from the supply current at tt, not measured.
      - 190.2
      - fF
      - none
-     - transistors, bias, capdac, int1 and int2 extracted
+     - transistors, bias, capdac, int1, int2 and quant extracted
    * - Step error, 2.00 pF
      - 40 fF step against 40 fF / Cref, two 100-cycle conversions at the code nearest 2.00 pF, CLK 1 MHz
-     - -0.106
+     - -0.079
+     - -0.079
+     - +0.538
+     - %
+     - within ±1
+     - transistors, bias, capdac, int1, int2 and quant extracted
+   * - Step error, 9.00 pF
+     - as above, at the code nearest 9.00 pF
+     - +0.039
      - +0.087
      - +0.538
      - %
      - within ±1
-     - transistors, bias, capdac, int1 and int2 extracted
-   * - Step error, 9.00 pF
-     - as above, at the code nearest 9.00 pF
-     - -0.245
-     - -0.245
-     - +0.538
-     - %
-     - within ±1
-     - transistors, bias, capdac, int1 and int2 extracted
+     - transistors, bias, capdac, int1, int2 and quant extracted
    * - Step error, CLK 2 MHz
      - worse of 2.00 and 9.00 pF
-     - -0.411
-     - -0.411
+     - -0.245
+     - -0.245
      - +1.668
      - %
      - stretch within ±1 (missed)
-     - transistors, bias, capdac, int1 and int2 extracted
+     - transistors, bias, capdac, int1, int2 and quant extracted
    * - OTA1 DC gain
      - phase-2 loop, CX 2 and 9 pF, lowest over Y1's span
      - 77.0
@@ -252,15 +252,15 @@ computed from the supply current at tt, not measured.
      - 78.4
      - dB
      - at least 70
-     - transistors, bias, capdac, int1 and int2 extracted
+     - transistors, bias, capdac, int1, int2 and quant extracted
    * - OTA1 phase margin
      - phase-2 loop, worse of CX 2 and 9 pF
-     - 73.1
-     - 80.5
-     - 80.5
+     - 73.0
+     - 80.6
+     - 80.6
      - deg
      - at least 55
-     - transistors, bias, capdac, int1 and int2 extracted
+     - transistors, bias, capdac, int1, int2 and quant extracted
    * - OTA1 phase margin, phase 1
      - unity-gain loop into SNS
      - 75.1
@@ -268,23 +268,47 @@ computed from the supply current at tt, not measured.
      - 78.2
      - deg
      - at least 55
-     - transistors, bias, capdac, int1 and int2 extracted
+     - transistors, bias, capdac, int1, int2 and quant extracted
    * - OTA2 phase margin
      - both loop states, worse of CX 2 and 9 pF
-     - 68.9
-     - 79.7
-     - 79.9
+     - 69.0
+     - 79.8
+     - 80.3
      - deg
      - at least 55
-     - transistors, bias, capdac, int1 and int2 extracted
+     - transistors, bias, capdac, int1, int2 and quant extracted
+   * - OTA2 DC gain
+     - integrating-phase loop, lowest over Y2 at ±0.22 VDD
+     - 53.1
+     - 59.2
+     - 62.3
+     - dB
+     - at least 40
+     - transistors, bias, capdac, int1, int2 and quant extracted
    * - Quantizer resolution time
-     - rising CLK edge to a complete decision, inputs from 1 mV down to 0
-     - 5.4
-     - 7.4
-     - 14.8
+     - rising CLK edge to a complete decision, inputs from 1 mV down to 0 (4 mismatch samples at tt included)
+     - 5.2
+     - 6.9
+     - 12.6
      - ns
      - at most 20
-     - schematic
+     - transistors, quant extracted
+   * - Quantizer trip point
+     - no mismatch, at the input of the bench's summing plates
+     - +0.03
+     - +0.15
+     - +0.28
+     - mV
+     - within ±3
+     - transistors, quant extracted
+   * - Quantizer trip point, model
+     - referred to int2's weighted sum; row quant_trip_3sigma holds the samples' mean ± 3 sigma within ±15 mV (10 mismatch samples at tt included)
+     - -8.12
+     - 0.00
+     - +4.37
+     - mV
+     - none
+     - model
    * - CapDAC LSB
      - one unit, AC run
      - 33.86
@@ -308,7 +332,7 @@ computed from the supply current at tt, not measured.
      - +2.9
      - fF
      - within ±40
-     - transistors, bias, capdac, int1 and int2 extracted
+     - transistors, bias, capdac, int1, int2 and quant extracted
    * - Residual after the search, 9.0 pF
      - CX - CZ at the final code (4 mismatch samples at tt included)
      - -12.6
@@ -316,18 +340,18 @@ computed from the supply current at tt, not measured.
      - +1.7
      - fF
      - within ±40
-     - transistors, bias, capdac, int1 and int2 extracted
+     - transistors, bias, capdac, int1, int2 and quant extracted
    * - Residual after the search, 2 to 9 pF
      - largest magnitude of CX - CZ over the sweep (10 mismatch samples at tt included)
-     - 16.7
-     - 18.7
-     - 23.3
+     - 17.4
+     - 20.9
+     - 24.4
      - fF
      - at most 40
      - model
    * - Noise per 256-cycle conversion
      - worse of CX 2.0 and 9.0 pF, estimate from .noise
-     - 31.8
+     - 31.7
      - 31.9
      - 32.7
      - aF rms
@@ -337,42 +361,42 @@ computed from the supply current at tt, not measured.
      - worse of CX 2.0 and 9.0 pF, static-phase .noise estimate
      - 32.5
      - 32.5
-     - 33.7
+     - 33.6
      - aF rms
      - at most 50
-     - transistors, bias, capdac, int1 and int2 extracted
+     - transistors, bias, capdac, int1, int2 and quant extracted
    * - INL
      - over ±80 fF, endpoint-corrected, untrimmed
-     - 0.006
-     - 0.014
-     - 0.014
+     - 0.007
+     - 0.009
+     - 0.010
      - fF
      - at most 0.2
      - model
    * - Model against transistors
      - magnitude of the difference on the 40 fF step
-     - 0.058
+     - 0.000
      - 0.067
      - 0.226
      - fF
      - at most 0.5
-     - model against transistors, bias, capdac, int1 and int2 extracted
+     - model against transistors, bias, capdac, int1, int2 and quant extracted
    * - Supply current
      - largest of the step's four conversions, CLK 1 MHz
-     - 249.9
-     - 261.1
-     - 272.6
+     - 253.9
+     - 267.1
+     - 281.2
      - uA
      - at most 360 at tt
-     - transistors, bias, capdac, int1 and int2 extracted
+     - transistors, bias, capdac, int1, int2 and quant extracted
    * - Energy per conversion
      - 256 cycles at 1 MHz, idd times VDD at tt (computed)
-     - 120.3
-     - 120.3
-     - 120.3
+     - 123.1
+     - 123.1
+     - 123.1
      - nJ
      - none
-     - transistors, bias, capdac, int1 and int2 extracted
+     - transistors, bias, capdac, int1, int2 and quant extracted
    * - Start-up logic bench
      - failed checks around the model
      - 0

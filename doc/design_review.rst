@@ -256,13 +256,16 @@ to 21). The table keeps each failing case with its fix and the test or run that 
        trip point at +31.9, +7.7, -10.7 and +14.2 mV, and sample 4 gave a wrong bit. At 3.2 mV of
        Y2 for each millivolt at SUM, a 3-sigma offset moved Y2 to where OTA2 read about 34 dB.
      - minor
-     - Open. A larger input pair only raised the trip point, since the kick grows with the gate
-       area: 15.0 mV at W 0.42 and 39.2 mV at W 1.68 at tt. A static preamp ahead of the latch
-       (an nfet_01v8_lvt pair of W 16.8 L 0.5 with poly loads, about 6 uA) takes the kick on
-       outputs of equal impedance and gives about 3.4 mV sigma by Pelgrom's law. It was sized
-       and tried outside this tree, where the quant bench read its trip point at +0.14, +1.36
-       and -1.23 mV (tt, ss_cold, ff_hot) and at +4.54, +2.65 and -4.54 mV in three distinct
-       fixed-seed samples at tt. It has not run in the whole circuit yet, so the cell stays as
-       it was.
-     - ``signoff/pending`` (quant_offset_mismatch). The span of row 19 allows for 15 mV of
-       offset at SUM, which the present latch exceeds at 3 sigma.
+     - A larger input pair only raised the trip point, since the kick grows with the gate
+       area: 15.0 mV at W 0.42 and 39.2 mV at W 1.68 at tt. A static preamp now sits ahead of
+       the latch (an nfet_01v8_lvt pair of W 16.8 L 0.5 with poly loads, about 6 uA, gain 9).
+       Its bias does not change at the strobe, so SUM keeps its charge, and the latch's kick
+       lands on two outputs of equal impedance. Pelgrom's law gives about 3.4 mV sigma. quant
+       is drawn with the preamp pair in common centroid and the latch mirrored about one axis,
+       and every bench simulates it extracted.
+     - Rows quant_trip (+0.15, +0.28 and +0.03 mV at tt, ss_cold and ff_hot), quant_resolve,
+       quant_late_moves and quant_wrong_bits at every corner, the last three also in four
+       fixed-seed samples at tt (trip points -8.2 to +4.3 mV, no late move or wrong bit), and
+       quant_trip_3sigma over the model's ten samples at tt (mean +- 3 sigma -13.4 to
+       +11.9 mV referred to int2's weighted sum, within the 15 mV that row 19's span allows),
+       in CI's run of 80be9d7 (``doc/failures/quant-offset-kick.md``).

@@ -36,8 +36,15 @@ def test_where_and_folder_names_agree():
     assert datasheet.parse_folder("tt_cx", CORNERS) is None
 
 
+def test_statistic_of_samples():
+    point = datasheet.parse_where("tt, 3sigma of 10 samples", CORNERS, "x")
+    assert point == Point("tt", (), None, "3sigma of 10 samples")
+    assert point.label() == "tt, 3sigma of 10 samples"
+
+
 @pytest.mark.parametrize("where", ["", "typical", "tt cx", "tt cx=two", "tt sample x",
-                                   "tt cx=nan"])
+                                   "tt cx=nan", "tt, 3sigma", "tt, median of 10 samples",
+                                   ", 3sigma of 10 samples"])
 def test_garbled_where_fails(where):
     with pytest.raises(DatasheetError, match="values.csv:7"):
         datasheet.parse_where(where, CORNERS, "values.csv:7")

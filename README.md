@@ -22,37 +22,41 @@ cancels the baseline.
 
 ## Results
 
-The figures below come from `make test`, run by `.ci/run` on a clean clone of commit 40b8967
-with an empty HOME, at the corner of each column. In those runs int1, capdac, int2 and bias are
-their extracted layouts (capacitance only) and quant, clkgen and driver their schematics, with
-junction areas and estimated wire loads. All five configurations ended with SIGNOFF PASS.
+The figures below come from `make test`, run by `.ci/run` on a clean clone of commit 80be9d7
+with an empty HOME, at the corner of each column. In those runs int1, capdac, int2, bias and
+quant are their extracted layouts (capacitance only) and clkgen and driver their schematics,
+with junction areas and estimated wire loads. All six configurations ended with SIGNOFF PASS.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| step, worse of 2 and 9 pF | within 1% | extracted int1, capdac, int2, bias | -0.25% | +0.54% | -0.11% |
-| step_2mhz (stretch) | within 1% | extracted int1, capdac, int2, bias | -0.41% | +1.67% | -0.40% |
-| ota1_gain, lowest over Y1's span | at least 70 dB | extracted int1, capdac, int2, bias | 78.4 dB | 77.0 dB | 78.4 dB |
-| ota1_pm, phase-2 loop, worst baseline | at least 55 deg | extracted int1, capdac, int2, bias | 80.5 deg | 73.1 deg | 78.8 deg |
-| ota1_pm_phase1, unity-gain loop | at least 55 deg | extracted int1, capdac, int2, bias | 78.2 deg | 78.2 deg | 75.1 deg |
-| ota2_pm, both loop states | at least 55 deg | extracted int1, capdac, int2, bias | 79.7 deg | 79.9 deg | 68.9 deg |
-| ota2_gain, lowest over +-0.22 VDD of Y2 | at least 40 dB | extracted int1, capdac, int2, bias | 59.2 dB | 53.1 dB | 62.3 dB |
-| residual at 2.0 pF | within 40 fF | extracted int1, capdac, int2, bias | -7.1 fF | +0.3 fF | +2.9 fF |
-| residual at 9.0 pF | within 40 fF | extracted int1, capdac, int2, bias | -11.5 fF | +1.7 fF | -2.9 fF |
-| residual_mismatch, 4 samples at 2.0 and 9.0 pF | within 40 fF | extracted int1, capdac, int2, bias | -12.6 to -6.2 fF | | |
-| idd, supply current | at most 360 uA | extracted int1, capdac, int2, bias | 261.1 uA | | |
-| noise_bench, per 256-cycle conversion, estimate from .noise | at most 50 aF | extracted int1, capdac, int2, bias | 32.5 aF | 33.7 aF | 32.7 aF |
-| quant_resolve, 1 mV down to zero | at most 20 ns | schematic | 7.4 ns | 14.8 ns | 5.4 ns |
-| quant_late_moves | 0 | schematic | 0 | 0 | 0 |
-| quant_wrong_bits | 0 | schematic | 0 | 0 | 0 |
+| step, worse of 2 and 9 pF | within 1% | extracted int1, capdac, int2, bias, quant | +0.087% | +0.54% | +0.039% |
+| step_2mhz (stretch) | within 1% | extracted int1, capdac, int2, bias, quant | -0.25% | +1.67% | -0.11% |
+| ota1_gain, lowest over Y1's span | at least 70 dB | extracted int1, capdac, int2, bias, quant | 78.4 dB | 77.0 dB | 78.4 dB |
+| ota1_pm, phase-2 loop, worst baseline | at least 55 deg | extracted int1, capdac, int2, bias, quant | 80.6 deg | 73.0 deg | 79.0 deg |
+| ota1_pm_phase1, unity-gain loop | at least 55 deg | extracted int1, capdac, int2, bias, quant | 78.2 deg | 78.2 deg | 75.1 deg |
+| ota2_pm, both loop states | at least 55 deg | extracted int1, capdac, int2, bias, quant | 79.8 deg | 80.3 deg | 69.0 deg |
+| ota2_gain, lowest over +-0.22 VDD of Y2 | at least 40 dB | extracted int1, capdac, int2, bias, quant | 59.2 dB | 53.1 dB | 62.3 dB |
+| residual at 2.0 pF | within 40 fF | extracted int1, capdac, int2, bias, quant | -7.1 fF | +0.3 fF | +2.9 fF |
+| residual at 9.0 pF | within 40 fF | extracted int1, capdac, int2, bias, quant | -11.5 fF | +1.7 fF | -2.9 fF |
+| residual_mismatch, 4 samples at 2.0 and 9.0 pF | within 40 fF | extracted int1, capdac, int2, bias, quant | -12.6 to -6.2 fF | | |
+| idd, supply current | at most 360 uA | extracted int1, capdac, int2, bias, quant | 267.1 uA | | |
+| noise_bench, per 256-cycle conversion, estimate from .noise | at most 50 aF | extracted int1, capdac, int2, bias, quant | 32.5 aF | 33.6 aF | 32.7 aF |
+| quant_resolve, 1 mV down to zero | at most 20 ns | extracted quant | 6.9 ns | 12.6 ns | 5.2 ns |
+| quant_late_moves | 0 | extracted quant | 0 | 0 | 0 |
+| quant_wrong_bits | 0 | extracted quant | 0 | 0 | 0 |
+| quant_trip, no mismatch, at the bench's plates | within 3 mV | extracted quant | +0.15 mV | +0.28 mV | +0.03 mV |
+| quant_resolve_mismatch, 4 samples | at most 20 ns | extracted quant | 6.7 to 7.2 ns | | |
+| quant_late_moves_mismatch and quant_wrong_bits_mismatch, 4 samples | 0 | extracted quant | 0 and 0 | | |
 | capdac_steps, largest over smallest code step | at most 1.1 | extracted capdac | 1.0109 | 1.0094 | 1.0127 |
-| noise, per 256-cycle conversion | at most 50 aF | model | 31.9 aF | 32.7 aF | 31.8 aF |
-| noise_25af (stretch) | at most 25 aF | model | 31.9 aF | 32.7 aF | 31.8 aF |
-| inl, over +-80 fF, endpoint-corrected | at most 0.2 fF | model | 0.014 fF | 0.0058 fF | 0.0056 fF |
-| residual_model, 2 to 9 pF, 10 mismatch samples at tt | within 40 fF | model | 18.8 to 22.3 fF | | |
-| residual_model_corners, 2 to 9 pF | at most 30 fF | model | | 23.3 fF | 16.7 fF |
-| vcm_noise, VCM's share at 9 pF | at most 10 aF | model | 9.13 aF | 8.95 aF | 9.73 aF |
-| vcm_noise_bypassed, VCM filter bypassed | at least 30 aF | model | 44.5 aF | 49.7 aF | 40.4 aF |
-| agreement, model against transistors on the step | at most 0.5 fF | model, extracted int1, capdac, int2, bias | 0.067 fF | 0.226 fF | 0.058 fF |
+| noise, per 256-cycle conversion | at most 50 aF | model | 31.9 aF | 32.7 aF | 31.7 aF |
+| noise_25af (stretch) | at most 25 aF | model | 31.9 aF | 32.7 aF | 31.7 aF |
+| inl, over +-80 fF, endpoint-corrected | at most 0.2 fF | model | 0.0089 fF | 0.0101 fF | 0.0067 fF |
+| residual_model, 2 to 9 pF, 10 mismatch samples at tt | within 40 fF | model | 19.6 to 21.5 fF | | |
+| residual_model_corners, 2 to 9 pF | at most 30 fF | model | | 24.4 fF | 17.4 fF |
+| quant_trip_3sigma, mean +- 3 sigma of 10 samples, referred to int2's weighted sum | within 15 mV | model | -13.4 to +11.9 mV | | |
+| vcm_noise, VCM's share at 9 pF | at most 10 aF | model | 9.12 aF | 8.95 aF | 9.73 aF |
+| vcm_noise_bypassed, VCM filter bypassed | at least 30 aF | model | 44.4 aF | 49.6 aF | 40.3 aF |
+| agreement, model against transistors on the step | at most 0.5 fF | model, extracted int1, capdac, int2, bias, quant | 0.067 fF | 0.226 fF | 0.000 fF |
 | logic_bench and logic_reset | 0 | logic, Icarus | 0 and 0 | | |
 | flow_violations | 0 | stock OpenROAD flow | 0 | | |
 | flow_setup and flow_hold, slow and fast, 5% derate | at least 0 ns | stock OpenROAD flow | 146.8 and 0.104 ns | | |
@@ -61,12 +65,14 @@ junction areas and estimated wire loads. All five configurations ended with SIGN
 | capdac_drawn_steps, capdac alone (`signoff/capdac.toml`) | at most 1.1 | extracted capdac | 1.0109 | 1.0094 | 1.0127 |
 | int2_ota_pm, OTA2's phase-1 loop, int2 alone (`signoff/int2.toml`) | at least 55 deg | extracted int2 | 99.8 deg | 83.2 deg | 85.0 deg |
 | bias_mirror_currents, worst deviation from tt, bias alone (`signoff/bias.toml`) | at most 5% | extracted bias | 0.63% | 4.49% | 3.17% |
+| quant_alone_resolve, strobe edge to a decision, 1 mV and 100 uV either way, quant alone (`signoff/quant.toml`) | at most 20 ns | extracted quant | 3.3 ns | 5.5 ns | 2.4 ns |
 
 The step is the worse of two pairs of 100-cycle conversions, 2.00 to 2.04 pF and 9.00 to
 9.04 pF, each at the code nearest its lower baseline. OTA1's gain is its lowest over Y1 from
 0.13 VDD below to 0.125 VDD above VCMF, both baselines with their codes, with int2 and the latch
 as its load. OTA2's gain is its lowest over Y2 from 0.22 VDD below to 0.22 VDD above VCM. In the
-step runs Y2 stayed within -0.253 to +0.054 V of VCM, lowest at ss_cold and 2 MHz. The noise is
+step runs Y2 stayed within -0.253 to +0.089 V of VCM, lowest at ss_cold and 2 MHz and highest
+at tt and 2 MHz. The noise is
 an estimate from .noise, since ngspice has no periodic noise analysis. The model draws each
 cycle's noise from that estimate and reads the rms of 1250 conversions at each baseline, which
 has a standard error of 2% (noise_sigma_af, 0.64 aF at tt). Rows quant_*, noise_bench,
@@ -79,9 +85,13 @@ its units in schematic and layout (residual_model_corners), the search's keep th
 
 Every conversion and search also checks that RSTI and CLR follow RST as clkgen registers it, so
 a register that flips in the solver fails the run (`doc/failures/clkgen-register-flip.md`).
-None did in this run. The quantizer's trip point reads +15.1, +16.9 and +8.2 mV at tt, ss_cold
-and ff_hot. Its spread under mismatch is still about 15 mV sigma, and a redesign with a preamp
-is open in `signoff/pending`.
+None did in this run. The quantizer's static preamp puts its trip point at +0.15, +0.28 and
++0.03 mV at tt, ss_cold and ff_hot, against +15.1, +16.9 and +8.2 mV for the StrongARM latch
+alone in CI's run of 40b8967, whose input pair kicked the floating SUM
+(`doc/failures/quant-offset-kick.md`). In the model's ten mismatch samples at tt the trip point,
+referred to int2's weighted sum, lies between -8.1 and +4.4 mV with a sigma of 4.2 mV, so its
+mean +- 3 sigma (-13.4 to +11.9 mV) stays inside the 15 mV that ota2_gain's span allows for.
+In the quant bench's four samples at tt it lies between -8.2 and +4.3 mV at the bench's plates.
 
 Two stretch rows are missed: noise_25af at every corner, and step_2mhz at ss_cold (+1.67%).
 vcm_noise at ff_hot (9.73 aF) is close to its limit of 10 aF.
@@ -101,8 +111,9 @@ sweeps, comes from a fresh clone of commit bcbb242 and was not run again.
 
 Each target builds what it simulates first: the netlists from `cells/`, and the layouts of the
 drawn cells, which every whole-circuit bench simulates extracted. `make test`'s time is that of
-the clean-clone `.ci/run` of 40b8967, and `make powerup` and `make crossings` ran side by side
-on that clone after it, so their wall times include each other's load. The other times come from
+the clean-clone `.ci/run` of 80be9d7, and `make powerup` and `make crossings` ran side by side
+on a clean clone of 5fa89ee (the same circuits, with crossings held to nominal devices) after
+it, so their wall times include each other's load. The other times come from
 a fresh clone of commit bcbb242, whose convert, logic, flow and model runs had fewer drawn cells,
 and were not taken again.
 
@@ -115,7 +126,7 @@ and were not taken again.
 | `make model-sweeps` | the model's block runs at tt, then its long sweeps, into `doc/model_sweeps.rst` | 5 min, 3 CPU-min |
 | `make powerup` | the search after a power-up ramp against a settled one at every corner, into `doc/powerup.rst` | 8 min, 33 CPU-min |
 | `make crossings` | each block's shortest bench at the five crossings, into `doc/crossings.rst` | 32 min, 151 CPU-min |
-| `make test` | the check that CI runs: the tests, then `signoff run` on each `signoff/*.toml` | 38 min, 202 CPU-min |
+| `make test` | the check that CI runs: the tests, then `signoff run` on each `signoff/*.toml` | 39 min, 256 CPU-min |
 | `make datasheet RUN='...'` | the datasheet's table and plots from the last `make test`, which it needs | 3 s |
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. Only a run whose last
@@ -300,30 +311,29 @@ netlist for 1 mV and 100 uV either way at the three corners. The cell is 73.38 b
 ## Simulation time
 
 CI must finish within 120 minutes, and a later machine may have only two cores, so `.ci/run`
-is held to 180 CPU-minutes of user time. It is over. On a clean clone of commit 40b8967 with an
-empty HOME, on this 8-core machine, `time .ci/run` gave 38 minutes of wall time and 202
-CPU-minutes of user time, with SIGNOFF PASS on every configuration. A quantizer bench of two to
-three processes outside CI shared the machine for its first ten minutes. signoff runs every
-corner and sample of a bench side by side on every core, and each bench runs its own
-simulations one after another, so no more than eight run at once. A second clean-clone run, of
-commit c61617e (the same circuits and benches, with only documents changed), took 34 minutes
-and 217 CPU-minutes on the idle machine, with SIGNOFF PASS on every configuration. The figures
-per run are ngspice's own analysis time (the model bench's own count for the model) from the
-run of 40b8967.
+is held to 180 CPU-minutes of user time. It is over. On a clean clone of commit 80be9d7 with an
+empty HOME, on this 8-core machine with nothing else running, `time .ci/run` gave 39 minutes of
+wall time and 256 CPU-minutes of user time, with SIGNOFF PASS on every configuration. signoff
+runs every corner and sample of a bench side by side on every core, and each bench runs its own
+simulations one after another, so no more than eight run at once. The figures per run are
+ngspice's own analysis time (the model bench's own count for the model, and the time from the
+first deck to the last for the quantizer bench, which runs on one thread).
 
 | Run | CPU per run | Runs in CI | CPU in CI |
 |---|---|---|---|
-| 100-cycle conversion at 1 MHz | 205 to 236 s | 12 in step, 6 in agree | 44 min in step, 21 min in agree |
-| 100-cycle conversion at 2 MHz | 162 to 192 s | 12 in step | 36 min |
-| 136-cycle search (calib) | 290 to 328 s | 14 | 71 min |
-| model bench, corner and mismatch sample | 130 to 146 s and 82 to 96 s | 3 and 10, and 2 for a fault | 22 min, and the fault's |
-| quantizer bench, nine decks at reltol 1e-6 | about 9 min | 3 | about 27 min |
+| 100-cycle conversion at 1 MHz | 160 to 185 s | 12 in step, 6 in agree | 34 min in step, 17 min in agree |
+| 100-cycle conversion at 2 MHz | 129 to 147 s | 12 in step | 27 min |
+| 136-cycle search (calib) | 248 to 266 s | 14 | 60 min |
+| model bench, corner and mismatch sample | 142 to 159 s and 93 to 105 s | 3 and 10, and 2 for a fault | 24 min, and the fault's |
+| quantizer bench, nine decks at reltol 1e-6 | 10.5 to 10.7 min | 3 corners and 4 samples | 75 min |
 
-A conversion costs more than in the run of aab1b1d (156 to 176 s), because int2 and bias are now
-extracted and clkgen carries more devices, and the search costs less (335 to 400 s), because
-it runs at the conversions' trtol of 7 in place of 3. The plan allows one thread 2 minutes for a
+Against CI's run of 40b8967 (202 CPU-minutes), the quantizer bench's four mismatch samples add
+about 43 CPU-minutes, and each of its runs takes 10.5 to 10.7 minutes against about 9 for the
+latch alone on its schematic. Conversions and searches cost less than there (205 to 236 s and
+290 to 328 s), with the preamp in place of the latch's kick on SUM. The two runs' circuits differ
+in the quantizer alone, and the cause of the saving was not measured apart. The plan allows one thread 2 minutes for a
 conversion and 4 for the search, so both still miss it. Every deck keeps trapezoidal
 integration: gear held the registers no better and cost about half as much again
 (`doc/failures/clkgen-register-flip.md`). The story of each earlier lever, with its A/B runs,
-is in `doc/failures/ci-cpu-time.md`. The seven cells hold 348 transistors, 154 of them in
+is in `doc/failures/ci-cpu-time.md`. The seven cells hold 350 transistors, 154 of them in
 clkgen, whose delay chains are the next lever.

@@ -61,3 +61,10 @@ Once clkgen's register nodes carried their capacitors (`clkgen-register-flip.md`
 ran at xtrtol 7 in every sample, and the whole `.ci/run` on a clean clone of commit 40b8967,
 with int2 and bias drawn and extracted as well, took 38 minutes and 202 CPU-minutes. A
 conversion now costs 205 to 236 s at 1 MHz and a search 290 to 328 s.
+
+With quant drawn and extracted, its preamp in place of the latch's kick, and the quantizer
+bench run in four mismatch samples at tt as well as at the three corners, the whole `.ci/run`
+on a clean clone of commit 80be9d7 took 39 minutes and 256 CPU-minutes on an idle machine. The
+quantizer bench takes 10.5 to 10.7 minutes a run, seven times, so it is now the largest single
+item (75 CPU-minutes) after the searches (60). A conversion costs 160 to 185 s at 1 MHz and a
+search 248 to 266 s.
