@@ -5,7 +5,7 @@ Written by ``benches/crossings.py`` (``make crossings``) from the figures of
 ``signoff sim benches/crossings.toml BENCH --corner ...``, one run of each block's
 shortest bench at the crossings of the supply, temperature and passive ranges that the
 three sign-off corners do not reach. The step bench stands for clkgen and the driver.
-The drawn cells (int1, capdac, int2 and bias) are simulated from their extracted layouts, and every other cell from its schematic.
+The drawn cells (int1, capdac, int2, bias and quant) are simulated from their extracted layouts, and every other cell from its schematic.
 A figure marked missed is listed in ``signoff/pending``.
 
 .. list-table::
@@ -44,27 +44,27 @@ A figure marked missed is listed in ``signoff/pending``.
    * - loop1
      - ota1_pm
      - ss, 70 C, 1.62 V, res and cap high
-     - 80.4845 deg
+     - 80.4725 deg
      - met
    * - loop1
      - ota1_pm
      - ff, 70 C, 1.62 V, res and cap low
-     - 78.7229 deg
+     - 78.8323 deg
      - met
    * - loop1
      - ota1_pm
      - ff, 0 C, 1.98 V, res and cap low
-     - 79.4725 deg
+     - 79.6494 deg
      - met
    * - loop1
      - ota1_pm
      - ss, 0 C, 1.62 V, res and cap low
-     - 70.2407 deg
+     - 70.2983 deg
      - met
    * - loop1
      - ota1_pm
      - ff, 70 C, 1.98 V, res and cap high
-     - 80.2122 deg
+     - 80.3599 deg
      - met
    * - loop1_phase1
      - ota1_pm_phase1
@@ -84,7 +84,7 @@ A figure marked missed is listed in ``signoff/pending``.
    * - loop1_phase1
      - ota1_pm_phase1
      - ss, 0 C, 1.62 V, res and cap low
-     - 75.4496 deg
+     - 75.4497 deg
      - met
    * - loop1_phase1
      - ota1_pm_phase1
@@ -94,27 +94,27 @@ A figure marked missed is listed in ``signoff/pending``.
    * - loop2
      - ota2_pm
      - ss, 70 C, 1.62 V, res and cap high
-     - 82.4402 deg
+     - 82.5004 deg
      - met
    * - loop2
      - ota2_pm
      - ff, 70 C, 1.62 V, res and cap low
-     - 71.2216 deg
+     - 71.2827 deg
      - met
    * - loop2
      - ota2_pm
      - ff, 0 C, 1.98 V, res and cap low
-     - 76.0889 deg
+     - 76.2588 deg
      - met
    * - loop2
      - ota2_pm
      - ss, 0 C, 1.62 V, res and cap low
-     - 77.37 deg
+     - 77.8889 deg
      - met
    * - loop2
      - ota2_pm
      - ff, 70 C, 1.98 V, res and cap high
-     - 72.024 deg
+     - 72.1161 deg
      - met
    * - loop2
      - ota2_gain
@@ -169,27 +169,27 @@ A figure marked missed is listed in ``signoff/pending``.
    * - quant
      - quant_resolve
      - ss, 70 C, 1.62 V, res and cap high
-     - 13.132 ns
+     - 11.617 ns
      - met
    * - quant
      - quant_resolve
      - ff, 70 C, 1.62 V, res and cap low
-     - 8.293 ns
+     - 7.587 ns
      - met
    * - quant
      - quant_resolve
      - ff, 0 C, 1.98 V, res and cap low
-     - 4.875 ns
+     - 4.855 ns
      - met
    * - quant
      - quant_resolve
      - ss, 0 C, 1.62 V, res and cap low
-     - 15.02 ns
+     - 12.613 ns
      - met
    * - quant
      - quant_resolve
      - ff, 70 C, 1.98 V, res and cap high
-     - 5.434 ns
+     - 5.271 ns
      - met
    * - quant
      - quant_late_moves
@@ -241,30 +241,55 @@ A figure marked missed is listed in ``signoff/pending``.
      - ff, 70 C, 1.98 V, res and cap high
      - 0.0
      - met
+   * - quant
+     - quant_trip
+     - ss, 70 C, 1.62 V, res and cap high
+     - 0.130048 mV
+     - met
+   * - quant
+     - quant_trip
+     - ff, 70 C, 1.62 V, res and cap low
+     - -0.036864 mV
+     - met
+   * - quant
+     - quant_trip
+     - ff, 0 C, 1.98 V, res and cap low
+     - 0.324608 mV
+     - met
+   * - quant
+     - quant_trip
+     - ss, 0 C, 1.62 V, res and cap low
+     - 0.54784 mV
+     - met
+   * - quant
+     - quant_trip
+     - ff, 70 C, 1.98 V, res and cap high
+     - -0.080896 mV
+     - met
    * - noise
      - noise_bench
      - ss, 70 C, 1.62 V, res and cap high
-     - 39.06 aF
+     - 39.01 aF
      - met
    * - noise
      - noise_bench
      - ff, 70 C, 1.62 V, res and cap low
-     - 40.11 aF
+     - 40.05 aF
      - met
    * - noise
      - noise_bench
      - ff, 0 C, 1.98 V, res and cap low
-     - 28.35 aF
+     - 28.31 aF
      - met
    * - noise
      - noise_bench
      - ss, 0 C, 1.62 V, res and cap low
-     - 34.05 aF
+     - 33.98 aF
      - met
    * - noise
      - noise_bench
      - ff, 70 C, 1.98 V, res and cap high
-     - 32.11 aF
+     - 32.07 aF
      - met
    * - step
      - step_tt
@@ -274,12 +299,12 @@ A figure marked missed is listed in ``signoff/pending``.
    * - step
      - step_tt
      - ff, 70 C, 1.62 V, res and cap low
-     - 0.0393 %
+     - 0.1852 %
      - met
    * - step
      - step_tt
      - ff, 0 C, 1.98 V, res and cap low
-     - 0.1849 %
+     - -0.1068 %
      - met
    * - step
      - step_tt
@@ -289,7 +314,7 @@ A figure marked missed is listed in ``signoff/pending``.
    * - step
      - step_tt
      - ff, 70 C, 1.98 V, res and cap high
-     - -0.0268 %
+     - 0.1615 %
      - met
    * - step
      - step
@@ -299,12 +324,12 @@ A figure marked missed is listed in ``signoff/pending``.
    * - step
      - step
      - ff, 70 C, 1.62 V, res and cap low
-     - 0.0393 %
+     - 0.1852 %
      - met
    * - step
      - step
      - ff, 0 C, 1.98 V, res and cap low
-     - 0.1849 %
+     - -0.1068 %
      - met
    * - step
      - step
@@ -314,7 +339,7 @@ A figure marked missed is listed in ``signoff/pending``.
    * - step
      - step
      - ff, 70 C, 1.98 V, res and cap high
-     - -0.0268 %
+     - 0.1615 %
      - met
    * - step
      - step_2mhz
@@ -324,18 +349,18 @@ A figure marked missed is listed in ``signoff/pending``.
    * - step
      - step_2mhz
      - ff, 70 C, 1.62 V, res and cap low, fclk=2000000.0
-     - -0.2523 %
+     - -0.1065 %
      - met
    * - step
      - step_2mhz
      - ff, 0 C, 1.98 V, res and cap low, fclk=2000000.0
-     - -0.2526 %
+     - -0.1068 %
      - met
    * - step
      - step_2mhz
      - ss, 0 C, 1.62 V, res and cap low, fclk=2000000.0
-     - 0.7681 %
-     - met
+     - 1.0597 %
+     - missed (stretch row)
    * - step
      - step_2mhz
      - ff, 70 C, 1.98 V, res and cap high, fclk=2000000.0
@@ -344,25 +369,25 @@ A figure marked missed is listed in ``signoff/pending``.
    * - step
      - idd
      - ss, 70 C, 1.62 V, res and cap high
-     - 253.77 uA
+     - 258.21 uA
      - met
    * - step
      - idd
      - ff, 70 C, 1.62 V, res and cap low
-     - 254.98 uA
+     - 261.06 uA
      - met
    * - step
      - idd
      - ff, 0 C, 1.98 V, res and cap low
-     - 267.58 uA
+     - 275.71 uA
      - met
    * - step
      - idd
      - ss, 0 C, 1.62 V, res and cap low
-     - 251.42 uA
+     - 256.54 uA
      - met
    * - step
      - idd
      - ff, 70 C, 1.98 V, res and cap high
-     - 270.84 uA
+     - 277.44 uA
      - met

@@ -477,7 +477,7 @@ Power-up
 
 ``make powerup`` runs the search at 9.0 pF at each corner twice, once from a settled start and
 once with VDD, VCM and IBIAS ramped from zero over 10 us and RST_N released 101.5 us after the ramp
-began. On a clean clone of commit 40b8967 both ended on the same code at every corner (189 at tt,
+began. On a clean clone of commit 5fa89ee both ended on the same code at every corner (189 at tt,
 158 at ss_cold and 226 at ff_hot), and ``doc/powerup.rst`` records the run. While INT_RST holds
 the integrators reset, VCMF rests a few millivolts to a few tens of millivolts below VCM (15 mV
 at tt, 23 mV at ff_hot one cycle before START). The first trials of the search absorb that

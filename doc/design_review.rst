@@ -239,8 +239,10 @@ to 21). The table keeps each failing case with its fix and the test or run that 
      - The step bench prints Y2's span as it prints Y1's. loop2 steps Y2 over +-0.22 VDD in
        the integrating phase, which takes in that conversion with 15 mV of latch offset, and the
        project row ota2_gain holds the lowest gain there to 40 dB.
-     - Rows ota2_gain and ota2_pm at every corner: 59.2, 53.1 and 62.3 dB and at least 68.9
-       deg in CI's run of 40b8967. The step runs kept Y2 within -0.253 to +0.054 V.
+     - Rows ota2_gain and ota2_pm at every corner: 59.2, 53.1 and 62.3 dB and at least 69.0
+       deg in CI's run of 80be9d7, where the step runs kept Y2 within -0.253 to +0.089 V
+       (-0.253 to +0.054 V in CI's run of 40b8967, with the latch's trip point at +8 to
+       +17 mV).
    * - 20
      - REF followed BS as soon as a new bit landed, while DRV still held its phase-2 state, so
        it moved 3.1 ns after P2 opened at ff_hot and 6.5 ns at ss_cold, straddling P1's closing.

@@ -7,7 +7,7 @@ CX = 9.0 pF twice: once from a settled start, as the calib bench does, and
 once with VDD, VCM and IBIAS ramped from zero over 10 us and RST_N held
 low for 90 us more. The VCMF error is VCMF - VCM one cycle before
 START.
-The drawn cells (int1, capdac, int2 and bias) are simulated from their extracted layouts, and every other cell from its schematic.
+The drawn cells (int1, capdac, int2, bias and quant) are simulated from their extracted layouts, and every other cell from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -21,18 +21,18 @@ The drawn cells (int1, capdac, int2 and bias) are simulated from their extracted
    * - tt
      - 189
      - 189
-     - -14.804
+     - -14.855
      - 102.0
      - same code
    * - ss_cold
      - 158
      - 158
-     - -5.992
+     - -6.147
      - 102.0
      - same code
    * - ff_hot
      - 226
      - 226
-     - -22.873
+     - -23.058
      - 102.0
      - same code

@@ -93,18 +93,22 @@ referred to int2's weighted sum, lies between -8.1 and +4.4 mV with a sigma of 4
 mean +- 3 sigma (-13.4 to +11.9 mV) stays inside the 15 mV that ota2_gain's span allows for.
 In the quant bench's four samples at tt it lies between -8.2 and +4.3 mV at the bench's plates.
 
-Two stretch rows are missed: noise_25af at every corner, and step_2mhz at ss_cold (+1.67%).
+Two stretch rows are missed: noise_25af at every corner, and step_2mhz at ss_cold (+1.67%),
+where OTA1 has not settled by the end of phase 2 in the cycles with d = 0
+(`doc/failures/step-2mhz-ss-cold-settling.md`).
 vcm_noise at ff_hot (9.73 aF) is close to its limit of 10 aF.
 
-`make crossings` on the same clone met every one of its 70 figures at the five crossings,
-among them the 9.04 pF conversion at ff, 70 C, 1.98 V with res and cap high that had lost a
-register before, and the 2 MHz step at ff, 0 C, 1.98 V (-0.25%, against +1.35% before). The
-closest to its limit is ota2_gain at ss, 70 C, 1.62 V, 41.5 dB against 40.
+`make crossings`, on a clean clone of 5fa89ee with the same circuits, met 74 of its 75
+figures at the five crossings, among them quant_trip at every crossing (-0.08 to +0.55 mV). It
+missed the stretch row step_2mhz at ss, 0 C, 1.62 V with res and cap low (+1.06%), the same
+settling as at ss_cold. The closest of the others to its limit is ota2_gain at ss, 70 C,
+1.62 V, 41.5 dB against 40. `make powerup` on the same clone ended on the same code from both
+starts at every corner (189, 158 and 226).
 
 `doc/datasheet.rst` gives the electrical characteristics from the same run, with its plots.
 `signoff/pending` lists the open items. `doc/crossings.rst` has each block's figures at the
 crossings of the ranges and `doc/powerup.rst` the power-up run, both written by `make crossings`
-and `make powerup` on the same clean clone of 40b8967. `doc/model_sweeps.rst`, the model's long
+and `make powerup` on the clean clone of 5fa89ee. `doc/model_sweeps.rst`, the model's long
 sweeps, comes from a fresh clone of commit bcbb242 and was not run again.
 
 ## Use
@@ -124,8 +128,8 @@ and were not taken again.
 | `make logic` | ilocap_cal's testbench around the model, and its reset test, in Icarus | 2 s |
 | `make flow` | ilocap_cal through the stock OpenROAD flow, timed at slow and fast | 4 min, 3 CPU-min |
 | `make model-sweeps` | the model's block runs at tt, then its long sweeps, into `doc/model_sweeps.rst` | 5 min, 3 CPU-min |
-| `make powerup` | the search after a power-up ramp against a settled one at every corner, into `doc/powerup.rst` | 8 min, 33 CPU-min |
-| `make crossings` | each block's shortest bench at the five crossings, into `doc/crossings.rst` | 32 min, 151 CPU-min |
+| `make powerup` | the search after a power-up ramp against a settled one at every corner, into `doc/powerup.rst` | 9 min, 35 CPU-min |
+| `make crossings` | each block's shortest bench at the five crossings, with nominal devices, into `doc/crossings.rst` | 34 min, 162 CPU-min |
 | `make test` | the check that CI runs: the tests, then `signoff run` on each `signoff/*.toml` | 39 min, 256 CPU-min |
 | `make datasheet RUN='...'` | the datasheet's table and plots from the last `make test`, which it needs | 3 s |
 
