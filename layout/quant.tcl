@@ -359,6 +359,22 @@ proc via1_wide {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# A terminal's m2 end at (x, y): a rail runs on to the ring edge, and any other net becomes a
+# column foot, on m2 facing up or lifted to m4 facing down. Returns the foot, if any, as a list.
+proc drop {net x y facing rail rail_y} {
+    if {$net eq $rail} {
+        vwire m2 $x $y $rail_y 0.2
+        via1 $x $rail_y
+        return {}
+    }
+    if {$facing eq "up"} {
+        return [list [list $net $x $y m2]]
+    }
+    via2 $x $y
+    via3 $x $y
+    return [list [list $net $x $y m4]]
+}
+
 # One unit and its stubs. Rail terminals run on m2 to the ring edge away from the channel;
 # the others end in a column (m2 facing up, m4 facing down) whose foot is returned.
 proc unit {label name x y flip facing rail rail_y} {
@@ -379,16 +395,7 @@ proc unit {label name x y flip facing rail rail_y} {
             # the other contact row keeps only enough m1 for its minimum area
             set other [expr {$y - $side * $pad}]
             rect m1 [expr {$x - 0.18}] [expr {$other - 0.13}] [expr {$x + 0.18}] [expr {$other + 0.13}]
-            if {$net eq $rail} {
-                vwire m2 $x $py $rail_y 0.2
-                via1 $x $rail_y
-            } elseif {$facing eq "up"} {
-                lappend feet [list $net $column $py m2]
-            } else {
-                via2 $x $py
-                via3 $x $py
-                lappend feet [list $net $column $py m4]
-            }
+            lappend feet {*}[drop $net $column $py $facing $rail $rail_y]
             continue
         }
         set sx [expr {$column < $x ? $x - $strip : $x + $strip}]
@@ -398,16 +405,7 @@ proc unit {label name x y flip facing rail rail_y} {
         } else {
             rect m2 [expr {$sx - 0.13}] [expr {$y - 0.16}] [expr {$column + 0.1}] [expr {$y + 0.16}]
         }
-        if {$net eq $rail} {
-            vwire m2 $column $y $rail_y 0.2
-            via1 $column $rail_y
-        } elseif {$facing eq "up"} {
-            lappend feet [list $net $column $y m2]
-        } else {
-            via2 $column $y
-            via3 $column $y
-            lappend feet [list $net $column $y m4]
-        }
+        lappend feet {*}[drop $net $column $y $facing $rail $rail_y]
     }
     return $feet
 }
