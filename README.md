@@ -317,7 +317,10 @@ netlist for 1 mV and 100 uV either way at the three corners. The cell is 73.38 b
 CI must finish within 120 minutes, and a later machine may have only two cores, so `.ci/run`
 is held to 180 CPU-minutes of user time. It is over. On a clean clone of commit 80be9d7 with an
 empty HOME, on this 8-core machine with nothing else running, `time .ci/run` gave 39 minutes of
-wall time and 256 CPU-minutes of user time, with SIGNOFF PASS on every configuration. signoff
+wall time and 256 CPU-minutes of user time, with SIGNOFF PASS on every configuration. A second
+clean-clone run, of commit 8ec29c0 (the same circuits and benches, with documents, row texts and
+the datasheet and crossings scripts changed), took 40 minutes and 262 CPU-minutes on the idle
+machine, with SIGNOFF PASS on every configuration and the same figure in every row. signoff
 runs every corner and sample of a bench side by side on every core, and each bench runs its own
 simulations one after another, so no more than eight run at once. The figures per run are
 ngspice's own analysis time (the model bench's own count for the model, and the time from the
